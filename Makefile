@@ -1,0 +1,44 @@
+# Borsix: make chain runs the whole circuit at typical, make test runs every check.
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+
+.PHONY: all setup rtl chain test pytest signoff cases clean
+
+all: chain
+
+# tools and packages
+$(BUILD)/.setup: requirements.txt
+	@for tool in ngspice iverilog $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@mkdir -p $(BUILD) && touch $@
+
+setup: $(BUILD)/.setup
+
+# search logic for d_cosim
+$(BUILD)/rtl/search.vvp: rtl/search.sv | setup
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: $(BUILD)/rtl/search.vvp
+
+# the whole chain at typical
+chain: setup rtl
+	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt
+
+# measurement tests, then sign-off
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	$(SIGNOFF) run signoff/borsix.toml
+
+test: pytest signoff
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,45 @@
+Borsix chain: 4 GHz LO in, bias search from mid-code, records before and after the search
+.include ../circuits/borsix.spice
+
+.param fin=4e9 bal_db=0 bal_deg=0
+* 0 dBm available from 50 ohm is 0.632 V peak open circuit
+.param lo_open_peak=0.6325
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+
+* LO from 50 ohm, current sensed at the port
+vlo lo_open 0 sin(0 {lo_open_peak} {fin})
+rlo lo_open lo_port 50
+vsense lo_port rf_in 0
+vfin fin_probe 0 {fin}
+
+* 100 MHz clock, rising at 5 ns + k*10 ns, 50 ps edges through 50 ohm
+vclk clk_open 0 pulse(0 {vddl} 5n 50p 50p 4.95n 10n)
+rclk clk_open clk 50
+
+* reset held low for the first 20 ns
+vrst rst_open 0 pwl(0 0 20n 0 20.05n {vddl})
+rrst rst_open rst_n 50
+
+xdut rf_in rf_out_p rf_out_n clk rst_n done code4 code3 code2 code1 code0 vdd vddl 0 borsix bal_db={bal_db} bal_deg={bal_deg}
+
+* 100 ohm differential load
+rload rf_out_p rf_out_n 100
+
+.save v(rf_in) i(vsense) v(fin_probe) v(rf_out_p) v(rf_out_n) v(done)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(vddl) i(vvdd) i(vvddl)
+.save v(xdut.inp) v(xdut.inn) v(xdut.cp) v(xdut.cn) v(xdut.xpair.tail)
+.save v(xdut.bp) v(xdut.bn) v(xdut.ep) v(xdut.en) v(xdut.qoutp) v(xdut.qoutn)
+.save v(xdut.vbias) v(xdut.vdet)
+
+* Trapezoidal steps of at most 2 ps hold 6f0 within 0.1 dB of a 0.5 ps gear run,
+* where gear at 2 ps damps it by 2.4 dB.
+.option method=trap reltol=1e-3
+.tran 1p 140n 0 2p
+.control
+run
+write chain.raw
+.endc
+.end

@@ -1,0 +1,244 @@
+"""Spectral figures of the chain bench, read from the ngspice raw file it writes."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOAD_OHM = 100.0
+PORT_OHM = 50.0
+ORDERS = range(1, 9)
+MAIN_ORDER = 6
+
+
+class RecordError(Exception):
+    """A record that is missing, truncated or garbled."""
+
+
+# raw file
+
+def read_raw(path):
+    """Vectors of an ngspice raw file (binary or ascii, real), by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    data = path.read_bytes()
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise RecordError(f"{path}: header ends before the data")
+        line = data[position:end].decode("latin-1").rstrip("\r")
+        position = end + 1
+        if line in ("Binary:", "Values:"):
+            body_kind = line
+            break
+        if line.startswith("\t") or line.startswith(" "):
+            words = line.split()
+            if len(words) < 2 or not words[0].isdigit():
+                raise RecordError(f"{path}: garbled variable line {line!r}")
+            names.append(words[1].lower())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise RecordError(f"{path}: garbled header line {line!r}")
+        header[key.strip().lower()] = value.strip()
+
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError) as error:
+        raise RecordError(f"{path}: header lacks its sizes ({error})") from None
+    if "complex" in header.get("flags", "").lower():
+        raise RecordError(f"{path}: complex data, a transient record was expected")
+    if len(names) != count or count < 2 or points < 2:
+        raise RecordError(f"{path}: {len(names)} names for {count} variables and {points} points")
+
+    if body_kind == "Binary:":
+        need = count * points * 8
+        if len(data) - position < need:
+            raise RecordError(f"{path}: truncated, {len(data) - position} of {need} data bytes")
+        table = np.frombuffer(data, dtype="<f8", count=count * points, offset=position).reshape(points, count)
+    else:
+        try:
+            numbers = [float(word) for word in data[position:].decode("latin-1").split()]
+        except ValueError as error:
+            raise RecordError(f"{path}: garbled value ({error})") from None
+        if len(numbers) < points * (count + 1):
+            raise RecordError(f"{path}: truncated, {len(numbers)} of {points * (count + 1)} numbers")
+        table = np.array(numbers[: points * (count + 1)]).reshape(points, count + 1)[:, 1:]
+
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: values that are not numbers")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def vector(record, name):
+    try:
+        return record[name.lower()]
+    except KeyError:
+        raise RecordError(f"the record has no vector {name}") from None
+
+
+# spectrum
+
+def harmonics(time, values, f0, start, periods, orders=ORDERS):
+    """Phasors (peak amplitude, cosine reference) at n*f0 over whole periods from start.
+
+    The waveform is resampled on a uniform grid of 64 points per period of the
+    highest order, so the simulator's uneven steps do not leak between bins.
+    The resampling is cubic, because straight lines between the simulator's
+    points already lose 0.1 dB at 8f0 with 2 ps steps.
+    """
+    stop = start + periods / f0
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise RecordError(f"window {start:.4g} to {stop:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    samples = int(periods * max(orders) * 64)
+    grid = start + np.arange(samples) * (stop - start) / samples
+    uniform = cubic(time, values, grid)
+    return {order: 2 * np.mean(uniform * np.exp(-2j * math.pi * order * f0 * (grid - start))) for order in orders}
+
+
+def cubic(time, values, grid):
+    """Hermite interpolation with slopes from the neighbouring points."""
+    slopes = np.gradient(values, time)
+    index = np.clip(np.searchsorted(time, grid, side="right") - 1, 0, len(time) - 2)
+    step = time[index + 1] - time[index]
+    s = (grid - time[index]) / step
+    h00 = (1 + 2 * s) * (1 - s) ** 2
+    h10 = s * (1 - s) ** 2
+    h01 = s * s * (3 - 2 * s)
+    h11 = s * s * (s - 1)
+    return (h00 * values[index] + h10 * step * slopes[index]
+            + h01 * values[index + 1] + h11 * step * slopes[index + 1])
+
+
+def dbm(peak_volts, ohms):
+    power = abs(peak_volts) ** 2 / (2 * ohms)
+    return 10 * math.log10(max(power, 1e-30) / 1e-3)
+
+
+def worst_rejection(levels, main=MAIN_ORDER):
+    """(order, dBc) of the strongest harmonic other than main, from levels in dBm by order."""
+    if main not in levels or len(levels) < 2:
+        raise RecordError("worst_rejection needs the main order and at least one other")
+    order = max((n for n in levels if n != main), key=lambda n: levels[n])
+    return order, levels[main] - levels[order]
+
+
+def return_loss(voltage, current, ohms=PORT_OHM):
+    """Return loss in dB from the port's voltage and the current into it, as phasors at one frequency."""
+    incident = voltage + ohms * current
+    reflected = voltage - ohms * current
+    if abs(incident) == 0:
+        raise RecordError("no incident wave at the port")
+    return -20 * math.log10(max(abs(reflected / incident), 1e-12))
+
+
+# chain bench
+
+def window_figures(record, f0, start, periods):
+    time = vector(record, "time")
+    output = vector(record, "v(rf_out_p)") - vector(record, "v(rf_out_n)")
+    phasors = harmonics(time, output, f0, start, periods)
+    levels = {order: dbm(phasor, LOAD_OHM) for order, phasor in phasors.items()}
+    return levels, worst_rejection(levels)[1]
+
+
+def device_voltages(record, f0, start, periods):
+    """Smallest mean Vce, largest instantaneous Vce and largest forward Vbc of the pair and quad."""
+    time = vector(record, "time")
+    keep = (time >= start) & (time <= start + periods / f0)
+
+    def node(name):
+        return vector(record, f"v(xdut.{name})")[keep]
+
+    # in a Gilbert quad every collector meets both emitter nodes and both bases
+    collector_emitter = [("cp", "xpair.tail"), ("cn", "xpair.tail")]
+    collector_emitter += [(f"qout{c}", f"e{e}") for c in "pn" for e in "pn"]
+    base_collector = [("inp", "cp"), ("inn", "cn")]
+    base_collector += [(f"b{b}", f"qout{c}") for b in "pn" for c in "pn"]
+
+    vce = [node(c) - node(e) for c, e in collector_emitter]
+    vbc = [node(b) - node(c) for b, c in base_collector]
+    return min(np.mean(v) for v in vce), max(np.max(v) for v in vce), max(np.max(v) for v in vbc)
+
+
+def chain(folder):
+    record = read_raw(Path(folder) / "chain.raw")
+    time = vector(record, "time")
+    f0 = float(np.median(vector(record, "v(fin_probe)")))
+    if not 1e9 < f0 < 10e9:
+        raise RecordError(f"fin probe reads {f0:g} Hz")
+    done = vector(record, "v(done)")
+    vddl = float(np.max(done))
+    rise = np.flatnonzero(done > vddl / 2)
+    if vddl < 0.5 or not len(rise):
+        raise RecordError("done never rose")
+    t_done = time[rise[0]]
+
+    # windows: 16 periods before the search, 16 periods from 8 ns after done
+    periods = 16
+    before = 14e-9
+    after = t_done + 8e-9
+    untrimmed, rejection_untrimmed = window_figures(record, f0, before, periods)
+    trimmed, rejection = window_figures(record, f0, after, periods)
+
+    port = harmonics(time, vector(record, "v(rf_in)"), f0, after, periods, orders=[1])[1]
+    current = harmonics(time, vector(record, "i(vsense)"), f0, after, periods, orders=[1])[1]
+
+    keep = (time >= after) & (time <= after + periods / f0)
+    weights = np.gradient(time[keep])
+    supply = vector(record, "i(vvdd)")
+    logic = vector(record, "i(vvddl)")
+    vdd = np.mean(vector(record, "v(vdd)")[keep])
+    vddl_level = np.mean(vector(record, "v(vddl)")[keep])
+    power = -(np.sum(supply[keep] * weights) * vdd + np.sum(logic[keep] * weights) * vddl_level) / np.sum(weights)
+
+    bits = [vector(record, f"v(code{bit})")[keep][-1] > vddl / 2 for bit in range(5)]
+    code = sum(1 << bit for bit, high in enumerate(bits) if high)
+    vce_min, vce_peak, vbc = device_voltages(record, f0, after, periods)
+
+    figures = {
+        "pout6_dbm": trimmed[MAIN_ORDER],
+        "rej_worst_dbc": rejection,
+        "rej_untrimmed_dbc": rejection_untrimmed,
+        "rl_in_db": return_loss(port, current),
+        "pdc_mw": power * 1e3,
+        "code": code,
+        "pout6_untrimmed_dbm": untrimmed[MAIN_ORDER],
+        "done_ns": t_done * 1e9,
+        "vce_dc_min_v": vce_min,
+        "vce_peak_max_v": vce_peak,
+        "vbc_fwd_max_v": vbc,
+    }
+    for order in ORDERS:
+        if order != MAIN_ORDER:
+            figures[f"h{order}_dbc"] = trimmed[order] - trimmed[MAIN_ORDER]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="borsix.measure", description=__doc__)
+    parser.add_argument("bench", choices=["chain"])
+    parser.add_argument("folder")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = chain(arguments.folder)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

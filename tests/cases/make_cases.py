@@ -1,0 +1,46 @@
+"""Writes the synthetic records in this folder (harmonics.raw, truncated.raw, garbled.raw).
+
+Run from the project root: python3 tests/cases/make_cases.py
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+F0 = 4e9
+
+# known output: peak volts and phase in degrees by order, differential
+KNOWN = {1: (0.010, 30.0), 2: (0.030, -45.0), 3: (0.005, 90.0), 4: (0.020, 10.0),
+         5: (0.004, -120.0), 6: (0.300, 60.0), 7: (0.006, 170.0), 8: (0.015, -80.0)}
+
+
+def raw_bytes(names, columns):
+    points = len(columns[0])
+    header = ["Title: synthetic record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack(columns).astype("<f8")
+    return ("\n".join(header) + "\n").encode() + table.tobytes()
+
+
+def main():
+    # uneven steps, as a simulator takes them
+    steps = 1.5e-12 + 1.0e-12 * np.abs(np.sin(np.arange(3000) * 0.7))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    differential = sum(amplitude * np.cos(2 * math.pi * order * F0 * time + math.radians(phase))
+                       for order, (amplitude, phase) in KNOWN.items())
+    common = 2.5
+    names = ["time", "v(out_p)", "v(out_n)"]
+    columns = [time, common + differential / 2, common - differential / 2]
+    whole = raw_bytes(names, columns)
+    (HERE / "harmonics.raw").write_bytes(whole)
+    (HERE / "truncated.raw").write_bytes(whole[: len(whole) // 2])
+    garbled = whole.decode("latin-1").split("Binary:")[0].replace("No. Points: ", "No. Points: twelve")
+    (HERE / "garbled.raw").write_bytes(garbled.encode("latin-1") + b"Binary:\n" + b"\x00" * 64)
+
+
+if __name__ == "__main__":
+    main()

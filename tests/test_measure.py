@@ -1,0 +1,84 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from borsix import measure
+
+CASES = Path(__file__).parent / "cases"
+F0 = 4e9
+KNOWN = {1: (0.010, 30.0), 2: (0.030, -45.0), 3: (0.005, 90.0), 4: (0.020, 10.0),
+         5: (0.004, -120.0), 6: (0.300, 60.0), 7: (0.006, 170.0), 8: (0.015, -80.0)}
+
+
+def differential(record, swapped=False):
+    p, n = record["v(out_p)"], record["v(out_n)"]
+    return n - p if swapped else p - n
+
+
+def test_known_harmonics_within_a_tenth_of_a_db():
+    record = measure.read_raw(CASES / "harmonics.raw")
+    phasors = measure.harmonics(record["time"], differential(record), F0, 0.5e-9, 16)
+    for order, (amplitude, _) in KNOWN.items():
+        expected = measure.dbm(amplitude, measure.LOAD_OHM)
+        assert abs(measure.dbm(phasors[order], measure.LOAD_OHM) - expected) < 0.1, order
+
+
+def test_known_phase_of_the_sixth():
+    record = measure.read_raw(CASES / "harmonics.raw")
+    phasor = measure.harmonics(record["time"], differential(record), F0, 0.0, 16)[6]
+    assert abs(math.degrees(math.atan2(phasor.imag, phasor.real)) - 60.0) < 1.0
+
+
+def test_swapped_polarity_moves_the_sixth_by_half_a_turn():
+    record = measure.read_raw(CASES / "harmonics.raw")
+    straight = measure.harmonics(record["time"], differential(record), F0, 0.5e-9, 16)[6]
+    swapped = measure.harmonics(record["time"], differential(record, swapped=True), F0, 0.5e-9, 16)[6]
+    turn = math.degrees(math.atan2((swapped / straight).imag, (swapped / straight).real))
+    assert abs(abs(turn) - 180.0) < 0.5
+    assert abs(abs(swapped) - abs(straight)) < 1e-9
+
+
+def test_power_is_not_off_by_two():
+    # 0.3 V peak across 100 ohm is 0.45 mW, -3.47 dBm
+    assert measure.dbm(0.3, 100.0) == pytest.approx(-3.468, abs=0.01)
+
+
+@pytest.mark.parametrize("levels, order, rejection", [
+    ({1: -30.0, 2: -25.0, 6: 0.0, 8: -28.0}, 2, 25.0),
+    ({1: -25.0, 2: -30.0, 6: 0.0, 8: -28.0}, 1, 25.0),
+    ({2: -12.0, 6: 1.0, 8: -19.0}, 2, 13.0),
+    ({2: -19.0, 6: 1.0, 8: -12.0}, 8, 13.0),
+])
+def test_worst_harmonic_pick(levels, order, rejection):
+    assert measure.worst_rejection(levels) == (order, pytest.approx(rejection))
+
+
+def test_return_loss_of_known_loads():
+    # a matched port reflects nothing; 100 ohm on 50 ohm reflects a third
+    assert measure.return_loss(1.0, 1.0 / 50) > 100
+    assert measure.return_loss(1.0, 1.0 / 100) == pytest.approx(-20 * math.log10(1 / 3), abs=1e-6)
+    assert measure.return_loss(1.0, 1.0 / 25) == pytest.approx(-20 * math.log10(1 / 3), abs=1e-6)
+
+
+@pytest.mark.parametrize("name, words", [("truncated.raw", "truncated"), ("garbled.raw", "sizes")])
+def test_broken_record_raises(name, words):
+    with pytest.raises(measure.RecordError, match=words):
+        measure.read_raw(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", None])
+def test_broken_record_fails_the_command(tmp_path, capsys, name):
+    if name:
+        shutil.copy(CASES / name, tmp_path / "chain.raw")
+    assert measure.main(["chain", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("error: ")
+
+
+def test_window_outside_the_record_fails():
+    record = measure.read_raw(CASES / "harmonics.raw")
+    with pytest.raises(measure.RecordError, match="outside"):
+        measure.harmonics(record["time"], differential(record), F0, 5e-9, 16)
