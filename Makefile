@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup rtl chain test pytest signoff cases clean
+.PHONY: all setup rtl chain test pytest signoff cases clean loop
 
 all: chain
 
@@ -42,3 +42,9 @@ cases:
 
 clean:
 	rm -rf $(BUILD)
+
+# the loop alone around a known optimum, outside sign-off
+loop: setup rtl
+	@mkdir -p $(BUILD)/dev
+	{ cat signoff/borsix.toml; printf '\n[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n'; } > $(BUILD)/dev/loop.toml
+	$(SIGNOFF) sim $(BUILD)/dev/loop.toml loop --corner tt

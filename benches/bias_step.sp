@@ -35,12 +35,10 @@ vquad quad 0 1.2
 .control
 save v(vbias) i(vquad)
 tran 5p 195n
-* mean pair current over one LO period
-meas tran i_before avg i(vquad) from=99.75n to=100n
-meas tran i_sample avg i(vquad) from=109.75n to=110n
-meas tran i_final avg i(vquad) from=189.75n to=190n
-meas tran i_20 avg i(vquad) from=119.75n to=120n
-meas tran i_40 avg i(vquad) from=139.75n to=140n
+* mean pair current over the last four LO periods before each edge
+meas tran i_before avg i(vquad) from=99n to=100n
+meas tran i_sample avg i(vquad) from=109n to=110n
+meas tran i_final avg i(vquad) from=189n to=190n
 meas tran v_sample find v(vbias) at=110n
 meas tran v_final find v(vbias) at=190n
 meas tran v_before find v(vbias) at=100n

@@ -31,7 +31,7 @@ rload rf_out_p rf_out_n 100
 .save v(rf_in) i(vsense) v(fin_probe) v(rf_out_p) v(rf_out_n) v(done)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(vddl) i(vvdd) i(vvddl)
 .save v(xdut.inp) v(xdut.inn) v(xdut.cp) v(xdut.cn) v(xdut.xpair.tail)
-.save v(xdut.bp) v(xdut.bn) v(xdut.ep) v(xdut.en) v(xdut.qoutp) v(xdut.qoutn)
+.save v(xdut.xquad.qbp) v(xdut.xquad.qbn) v(xdut.ep) v(xdut.en) v(xdut.qoutp) v(xdut.qoutn)
 .save v(xdut.vbias) v(xdut.vdet)
 
 * Trapezoidal steps of at most 2 ps hold 6f0 within 0.1 dB of a 0.5 ps gear run,

@@ -51,7 +51,7 @@ let offset_mv = 1000 * abs(trip)
 echo "offset_mv = $&offset_mv"
 
 * resolution: a large negative difference, then 0.5 mV above the trip point
-let first = -5e-3
+let first = trip - 5e-3
 let second = trip + 0.5e-3
 alter vfirst dc = $&first
 alter vsecond dc = $&second

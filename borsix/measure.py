@@ -164,7 +164,7 @@ def device_voltages(record, f0, start, periods):
     collector_emitter = [("cp", "xpair.tail"), ("cn", "xpair.tail")]
     collector_emitter += [(f"qout{c}", f"e{e}") for c in "pn" for e in "pn"]
     base_collector = [("inp", "cp"), ("inn", "cn")]
-    base_collector += [(f"b{b}", f"qout{c}") for b in "pn" for c in "pn"]
+    base_collector += [(f"xquad.qb{b}", f"qout{c}") for b in "pn" for c in "pn"]
 
     vce = [node(c) - node(e) for c, e in collector_emitter]
     vbc = [node(b) - node(c) for b, c in base_collector]

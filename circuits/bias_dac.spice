@@ -41,9 +41,9 @@ xls3 code3 on3 off3 vdd vddl vss bias_dac_shift
 xls4 code4 on4 off4 vdd vddl vss bias_dac_shift
 
 * Replica
-* Diode-connected Nx=2, so its own heating moves vbias by under 0.01 code after
-* a code step. The pair's current falls slightly as the pair heats, and a Nx=1
-* replica lifted to the pair's Vce made that worse by pulling vbias down too.
+* Diode-connected Nx=2, so its own heating moves vbias by under 0.02 code after
+* an 8-code step. A Nx=1 replica lifted to the pair's Vce pulled vbias down by
+* 0.15 code over the next 50 ns, which the pair did not need.
 xqrep vbias vbias emit vss npn13G2 Nx=2
 * step per code
 xrstep emit vss vss rppd w=10u l=2u
@@ -61,15 +61,24 @@ cw_d4 d4 vss 6f
 .ends bias_dac
 
 * 1.2 V to 2.5 V level shifter: on is low and off is high while code is high
+* hv inverters drive the steering gates, so the weak pull-ups of the latch
+* only charge an inverter input. The unbuffered latch took 1.1 ns to turn a
+* bit off and left a code glitch on every transition.
 .subckt bias_dac_shift code on off vdd vddl vss
 xmi_n codeb code vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi_p codeb code vddl vddl sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * Wide pull-downs, because the hv gates see only vddl
-xmn_on on code vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmn_off off codeb vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xmp_on on off vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
-xmp_off off on vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xmn_set set code vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmn_clr clr codeb vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmp_set set clr vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xmp_clr clr set vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xmn_on on clr vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmp_on on clr vdd vdd sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xmn_off off set vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmp_off off set vdd vdd sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
 cw_codeb codeb vss 2f
+cw_set set vss 2f
+cw_clr clr vss 2f
 cw_on on vss 4f
 cw_off off vss 4f
 .ends bias_dac_shift

@@ -1,5 +1,5 @@
 * quadrature: quad drive network, lumped model at 4 GHz
-.subckt quadrature cp cn ep en bp bn cint=34u ldc=8.2n lsec=8.0n kc=0.8 qind=10 fcal=4g
+.subckt quadrature cp cn ep en bp bn cint=34u ldc=8.2n lsec=7.4n kc=0.8 qind=10 fcal=4g
 
 * integrating tail element
 * The pair's collector current is forced through cint (1.7 pF), so the voltage across it
@@ -19,8 +19,9 @@ rldn cn en {qind*6.2832*fcal*ldc}
 * The secondaries copy the voltage across cint to the quad's bases. Tapping the collector
 * instead adds the quad's own emitter swing, which is in phase with the current and
 * pulls the crossings most of the way back to the current's.
-* lsec is trimmed against the quad's base load, which otherwise leaves the crossings
-* about 3 degrees early.
+* lsec resonates with the quad's base load just under 3f0 and is trimmed so that the crossings
+* land within a degree at typical. That trim moves with the base load, so fast_cold
+* (more current, less capacitance) ends about 3.5 degrees off.
 * The port list has no ground, so the secondaries return to node 0.
 lsp bp 0 {lsec}
 rlsp bp 0 {qind*6.2832*fcal*lsec}
