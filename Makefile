@@ -12,7 +12,7 @@ all: chain
 $(BUILD)/.setup: requirements.txt
 	@for tool in ngspice iverilog $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	@mkdir -p $(BUILD) && touch $@
 
 setup: $(BUILD)/.setup

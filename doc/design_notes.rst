@@ -8,4 +8,53 @@ Chain bench
 
 **The first chain run timed out.** With gear integration and 1 ps steps, one chain run at tt needed more than 20 CPU minutes and was stopped by its time limit. About 130 PSP MOS devices (bias DAC, sampler, kit buffers) are evaluated at every Newton iteration, at roughly 2 ms an iteration, and the 24 GHz output holds the step near 1 ps for the whole 140 ns. Trapezoidal integration at 2 ps holds 6f0 within 0.1 dB of a 0.5 ps gear run, where gear at 2 ps damps it by 2.4 dB and trapezoidal at 3 ps loses 0.5 dB. The chain now runs trapezoidal at 2 ps with reltol 1e-3, about 10.5 CPU minutes at tt.
 
+**The search ends at the top code.** At tt and slow_cold the chain's search settles at code 31. The DAC spans 0.89 to 1.01 V at tt, while the pair's 6f0 keeps rising to about 1.3 V, where the pair would carry 3.7 mA per emitter and forward-bias its base-collector junctions by 0.4 V. We kept the DAC under the rated current and accept that the optimum lies above its range for now. The optimum is also flat (about 30 dB/V^2), so a step of 0.05 to 0.15 dB per code near it would need 40 to 70 mV per code, which 32 codes of a Vbe bias cannot span. A larger pair that reaches its second maximum within the rated current density is the next step.
+
 **Straight-line resampling lost 0.1 dB at 7f0.** The measurement code resamples the simulator's uneven steps onto a uniform grid before the DFT. Linear interpolation between points 2 ps apart damps 28 and 32 GHz by about 0.1 dB, which the synthetic test caught at 7f0. Cubic Hermite interpolation with slopes from the neighbouring points brings every order within 0.003 dB.
+
+Third-harmonic pair and quad
+----------------------------
+
+**Nx=4 pair did not clip at 12 mA.** With about 0.9 V differential at the bases the collector current peaked at 20 to 30 mA with no upper clipping, because a resistive tail held under 0.15 V cannot limit current. The pair went to Nx=2 per side. Note that the second third-harmonic maximum of an Nx=2 pair at this drive needs about 19 mA, so the pair now sits on the rising side of its second lobe near 13.6 mA at tt (3.4 mA per emitter).
+
+**LC low-pass steering with the tail direct lost 13 dB.** The series LC in the steering path is a short at f0 and took most of the fundamental away from the quad's tail, so 6f0 sat 13 dB under the ideal delay and 4f0 at -7 dBc. The pair's current now flows through an integrating capacitor (1.7 pF cap_cmim) on its way to the quad's emitters. The voltage across it is the integral of the current, so its zero crossings sit a quarter period after the current's whatever the absolute capacitance. A parallel 8.2 nH carries the dc.
+
+**Collector tap from the integrating tail put the quad in saturation.** Taking the steering from the pair's collectors gave a 78 degree quarter-period error and 0.75 V of base-collector forward bias, because the quad emitter's swing, in phase with the current, dominated. Coupled secondaries on the dc inductor now copy only the capacitor's voltage to the quad's bases.
+
+**Cross-coupled capacitors made a 2f0 loop.** Equal capacitors meant to cancel the emitter swing closed a common-mode loop through the quad's emitters and put 0.46 V of 2f0 on the collectors. They were dropped.
+
+**A damped secondary followed the poly corner.** A 300 ohm resistor across the quad's bases gave a 12 degree error that moved with the resistor corner. The damping was dropped and the secondary inductance trimmed instead.
+
+**2f0 at -1.5 dBc with the real cascode.** The interstage met its harmonic targets with a stand-in load but not with the cascode's input (about 680 ohm and 67 fF per side at tt), which loads it to a Q near 6. Series traps at 8 GHz and 16 GHz across the interstage now take 2f0 and 4f0 down. They cost about 2.3 dB of 6f0.
+
+**The ideal-delay reference of the quad bench stopped on 'timestep too small'.** A current-controlled source into an ideal transmission line did not converge. The reference is now a voltage-controlled source into a 20-section LC line, with rshunt and gmin set in that bench alone.
+
+Output stage, balun and detector
+--------------------------------
+
+**The balun's match was built for the wrong load.** Matched for an assumed 100 ohm and 150 fF per base, the balun gave 1.3 dB return loss on the real pair, whose large-signal input at 0 dBm is about 4 kohm in parallel with 23 fF differential. A lossless match to that would put about 2.8 V on the bases. The secondary is now terminated by 450 ohm split at the centre tap, which gives about 30 dB return loss with 0.86 V peak differential at the bases.
+
+**Skewing the shunt capacitance moved amplitude, not phase.** A capacitive common-mode current drops an in-phase voltage across the half-winding, so the amplitude error drifted to 0.09 dB over corners. The phase knob now skews the resistive termination, and the interwinding capacitance was cut from 40 to 15 fF, which keeps the amplitude error under 0.031 dB at every corner.
+
+**Cc does not balance this lumped balun.** The compensation of the reference paper ("A Compact 238-278-GHz Frequency Sextupler Based on a Single Bootstrapped Gilbert Cell", Section III.B) acts on a distributed interwinding path that the lumped model has only once. Cc is sized for the best match, and the residual imbalance is nulled by offsets in the model. The electromagnetic balun model should revisit it.
+
+**The first cascode had 6 dB of gain at 24 GHz.** Nx=4 at 2 mA per emitter runs past peak fT. Nx=8 at about 1 mA per emitter with 1.6 ohm degeneration gives 11 dB.
+
+**Cascode current spread from 12.8 to 24.4 mA over corners.** The base-current drop in the 1 kohm feeds was not copied in the mirror's reference, and its emitter resistor was not a scaled copy. An eight-times base resistor and a same-length rsil at one eighth the width hold the mirror ratio at 8.0 to 9.0.
+
+**The detector's bleed was in triode.** At vdet 0.11 V the bleed NMOS gave 0.23 mA instead of 0.5 mA and left 1.45 V across the followers. A low-overdrive mirror and a resized collector divider give 1.18 to 1.23 V.
+
+Bias loop
+---------
+
+**The DAC's fixed branch was left open.** Code 0 gave 0 V and the step ratio read 87. The fixed branch now ties to vbias.
+
+**The replica ran above BVceo.** A Vbe-multiplier lift put 1.58 V across the replica at code 31. It is now a diode-connected Nx=2 device, which leaves a self-heating residual of at most 0.05 code after an 8-code jump. An Nx=1 replica lifted to the pair's Vce had overcompensated by 0.15 code.
+
+**Level-shifter edges glitched the code.** The unbuffered shifter took 1.1 ns to turn a bit off. hv inverters now drive the switch gates.
+
+**The latch's reset edge kicked the held reading.** The reset edge drove the floating A hold to -0.40 V through the input pair's gate. The latch now evaluates only while sel_b is high and the clock is low, and the delay gate's output is gated with the clock to remove a 0.35 ns false evaluation after each rising edge.
+
+**A clocked or current-source tail coupled one hold into the other.** A clocked tail lifted both holds by 0.3 V at the strobe, and a current-source tail let 25% of switch B's charge land on the held A reading. The input pair's sources now sit on vddl. The price is little gain ahead of the latch, so the latch's own mismatch sets the offset (0.3 to 12 mV over 8 samples). A preamplifier with a gain near 10 is the planned fix.
+
+**The output SR latch gave hysteresis.** Its load depended on its state, which favoured the previous decision by more than 5 mV. Equal inverters now isolate the StrongARM from a NAND latch.
