@@ -1,0 +1,118 @@
+// Self-checking testbench of the bias search around a model of the detector.
+// The model's reading peaks at a chosen optimum; the search must land within one
+// code of it for every optimum from 0 to 31 in half-code steps, on a sharp peak
+// and on a flat top, and every output must be known from reset on.
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic dout = 1'b0;
+    logic [4:0] code;
+    logic sel_a, sel_b, done;
+
+    real optimum;
+    real reading_a, reading_b;
+    bit flat_top;
+    int failures = 0;
+    int unknown_outputs = 0;
+    int worst_cycles = 0;
+
+    search dut (.*);
+
+    always #5 clk = ~clk;
+
+    // detector model: a parabola, or one that is flat within two codes of its top
+    function automatic real reading(input int level_code);
+        real distance;
+        distance = level_code - optimum;
+        if (flat_top && distance < 2.0 && distance > -2.0)
+            return 0.0;
+        return -distance * distance;
+    endfunction
+
+    // readings held on the falling edge, as the sampler does
+    always @(negedge clk) begin
+        if (sel_a)
+            reading_a = reading(code);
+        if (sel_b) begin
+            reading_b = reading(code);
+            dout = reading_b > reading_a;
+        end
+    end
+
+    // every output known at every falling edge after reset
+    always @(negedge clk) begin
+        if ((^{code, sel_a, sel_b, done}) === 1'bx) begin
+            unknown_outputs++;
+            $display("unknown output at %0t: code %b sel_a %b sel_b %b done %b", $time, code, sel_a, sel_b, done);
+        end
+    end
+
+    task automatic run_search(input real target, input bit flat);
+        int cycles;
+        real miss;
+        optimum = target;
+        flat_top = flat;
+        @(posedge clk);
+        #1 rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        cycles = 0;
+        while (!done && cycles < 20) begin
+            @(posedge clk);
+            cycles++;
+        end
+        if (cycles > worst_cycles)
+            worst_cycles = cycles;
+        miss = code - target;
+        // on a flat top any code on the plateau reads as the optimum
+        if ((miss > 1.0 || miss < -1.0) && !(flat && miss <= 2.0 && miss >= -2.0)) begin
+            failures++;
+            $display("optimum %0.1f (flat %0d) landed on %0d", target, flat, code);
+        end
+        if (!done) begin
+            failures++;
+            $display("optimum %0.1f: no done within 20 cycles", target);
+        end
+    endtask
+
+    initial begin
+        // reset alone must give known outputs
+        #1 rst_n = 1'b0;
+        #2;
+        if ((^{code, sel_a, sel_b, done}) === 1'bx)
+            unknown_outputs++;
+        if (code !== 5'd16 || sel_a || sel_b || done) begin
+            failures++;
+            $display("reset state: code %0d sel_a %b sel_b %b done %b", code, sel_a, sel_b, done);
+        end
+
+        for (int step = 0; step <= 62; step++) begin
+            run_search(step / 2.0, 1'b0);
+            run_search(step / 2.0, 1'b1);
+        end
+
+        // reset in the middle of a search returns to mid-code
+        optimum = 3.0;
+        flat_top = 1'b0;
+        @(posedge clk);
+        #1 rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        #1 rst_n = 1'b0;
+        #2;
+        if (code !== 5'd16 || done !== 1'b0) begin
+            failures++;
+            $display("reset during search: code %0d done %b", code, done);
+        end
+        #20 rst_n = 1'b1;
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("cycles_to_done = %0d", worst_cycles);
+        $finish;
+    end
+
+endmodule

@@ -13,7 +13,26 @@ This is the first cut: every block is schematic (hand-written SPICE on the PDK's
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated by the chain bench (`benches/chain.sp`) and the block benches under `signoff run signoff/borsix.toml` in a clean-clone `.ci/run` on 2026-12-20. The chain runs the whole circuit with its search: every analog block as transistors, the search logic in Icarus through `d_cosim`, kit standard cells between them.
+
+| row | limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| 6f0 output after the search (dBm) | at least -4 | +4.2 | -2.1 | **-10.9** | FAST_POUT |
+| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | -1.8 / -3.3 | -0.4 / SC26 | **-9.5 / -18.2** | FAST_BAND |
+| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 29.9 | 28.3 | 20.5 | FAST_REJ |
+| worst harmonic before the search, code 16 (dBc) | reported | 26.3 | 25.5 | 17.2 | FAST_UNTRIM |
+| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **14.4** to 29.4 | | | |
+| input return loss at 4 GHz (dB) | at least 10 | 39.6 | | | |
+| DC power, both supplies (mW) | at most 95 | 91.2 | | | |
+| settled code | | 31 | 31 | 31 | FAST_CODE |
+
+The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on.
+
+Bold figures miss their limit and stand in `signoff/pending`, with the design review's own rows that are still open (comparator offset under mismatch, 4f0 and 8f0 at the cascode input at the slow corners, the quad's quarter-period error at fast_cold, bias settling away from typical, and the pair's base-collector forward bias). The stretch rows stand at +4.2 dBm against 0 dBm (met) and 29.9 dBc against 30 dBc (missed) at tt.
+
+The search ends at the top code at every corner, because the pair's 6f0 keeps rising to about 1.3 V of bias while the DAC tops out near 1.0 V, kept there to hold the pair's current density. The design notes explain this and the other open points.
+
+One chain run at tt takes about CPU_TT CPU minutes, against a budget of 4, and a fast_cold run about CPU_FC. Most of it is about 130 PSP MOS devices evaluated at every step of a 140 ns run held to 2 ps steps by the 24 GHz output. The whole `.ci/run` took CI_WALL minutes on 8 cores, against an aim of 30.
 
 ## Commands
 
@@ -38,3 +57,7 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest on the measurement code, with synthetic records in `tests/cases/` |
 | `doc/` | design review table and design notes |
+
+## Design documents
+
+`doc/design_review.rst` holds the review of the plan: each fault found before design work, its fix, and the bench and sign-off row that cover it. `doc/design_notes.rst` keeps every design failure met on the way, with its cause and fix.
