@@ -24,9 +24,9 @@ $(BUILD)/rtl/search.vvp: rtl/search.sv | setup
 
 rtl: $(BUILD)/rtl/search.vvp
 
-# the whole chain at typical
+# the whole chain at typical: one run at 4 GHz, balanced, no mismatch
 chain: setup rtl
-	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt
+	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt --samples 0 --at fin=4e9 --at bal_db=0 --at bal_deg=0
 
 # measurement tests, then sign-off
 pytest: setup

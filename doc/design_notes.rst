@@ -10,6 +10,8 @@ Chain bench
 
 **The search ends at the top code.** At tt and slow_cold the chain's search settles at code 31. The DAC spans 0.89 to 1.01 V at tt, while the pair's 6f0 keeps rising to about 1.3 V, where the pair would carry 3.7 mA per emitter and forward-bias its base-collector junctions by 0.4 V. We kept the DAC under the rated current and accept that the optimum lies above its range for now. The optimum is also flat (about 30 dB/V^2), so a step of 0.05 to 0.15 dB per code near it would need 40 to 70 mV per code, which 32 codes of a Vbe bias cannot span. A larger pair that reaches its second maximum within the rated current density is the next step.
 
+**The balun rows errored under the whole sign-off.** Run one corner at a time, the balun bench met its rows. Across the four corners, signoff refused them because the deck never uses vdd, so the same figure would be reported under every corner's name. The balun is passive, and only its kit capacitors follow the corner. Each balun row now gives that as its reason.
+
 **Straight-line resampling lost 0.1 dB at 7f0.** The measurement code resamples the simulator's uneven steps onto a uniform grid before the DFT. Linear interpolation between points 2 ps apart damps 28 and 32 GHz by about 0.1 dB, which the synthetic test caught at 7f0. Cubic Hermite interpolation with slopes from the neighbouring points brings every order within 0.003 dB.
 
 Third-harmonic pair and quad

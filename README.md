@@ -17,14 +17,14 @@ Every figure below is from the schematic (no block is drawn yet), simulated by t
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 6f0 output after the search (dBm) | at least -4 | +4.2 | -2.1 | **-10.9** | FAST_POUT |
-| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | -1.8 / -3.3 | -0.4 / SC26 | **-9.5 / -18.2** | FAST_BAND |
-| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 29.9 | 28.3 | 20.5 | FAST_REJ |
-| worst harmonic before the search, code 16 (dBc) | reported | 26.3 | 25.5 | 17.2 | FAST_UNTRIM |
+| 6f0 output after the search (dBm) | at least -4 | +4.2 | -2.1 | **-10.9** | +12.1 |
+| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | -1.8 / -3.3 | -0.4 / **-10.4** | **-9.5 / -18.2** | +7.3 / +11.3 |
+| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 29.9 | 28.3 | 20.5 | 27.1 |
+| worst harmonic before the search, code 16 (dBc) | reported | 26.3 | 25.5 | 17.2 | 23.4 |
 | worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **14.4** to 29.4 | | | |
 | input return loss at 4 GHz (dB) | at least 10 | 39.6 | | | |
 | DC power, both supplies (mW) | at most 95 | 91.2 | | | |
-| settled code | | 31 | 31 | 31 | FAST_CODE |
+| settled code | | 31 | 31 | 31 | 31 |
 
 The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on.
 
@@ -32,18 +32,18 @@ Bold figures miss their limit and stand in `signoff/pending`, with the design re
 
 The search ends at the top code at every corner, because the pair's 6f0 keeps rising to about 1.3 V of bias while the DAC tops out near 1.0 V, kept there to hold the pair's current density. The design notes explain this and the other open points.
 
-One chain run at tt takes about CPU_TT CPU minutes, against a budget of 4, and a fast_cold run about CPU_FC. Most of it is about 130 PSP MOS devices evaluated at every step of a 140 ns run held to 2 ps steps by the 24 GHz output. The whole `.ci/run` took CI_WALL minutes on 8 cores, against an aim of 30.
+One chain run at tt took 12 CPU minutes (`make chain`, with CI running beside it), against a budget of 4, and a fast_cold run about 50, because its Newton iterations per step nearly double. Most of it is about 130 PSP MOS devices evaluated at every step of a 140 ns run held to 2 ps steps by the 24 GHz output. The whole `.ci/run` took 69 minutes on 8 cores (378 CPU minutes), against an aim of 30. The three fast_cold chain runs set that wall time. The chain bench's time limit is 75 minutes for the same reason.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make chain` | the main job: the whole chain at typical, search included, printing its figures |
+| `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and the rows they meet or miss |
 | `make test` | pytest on the measurement code, then `signoff run signoff/borsix.toml` |
 
-Both install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path) and build the search logic for ngspice's `d_cosim` (`make rtl`). `.ci/run` installs the packages, builds from source and runs `make test`. `make loop` runs the bias loop alone around a known optimum, outside sign-off.
+Both install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path) and build the search logic for ngspice's `d_cosim` (`make rtl`). `.ci/run` installs the packages, builds from source and runs `make test`. `make chain` exits non-zero while a row it holds at typical is missed (today the pair's base-collector forward bias, 0.32 V against 0.3 V). `make loop` runs the bias loop alone around a known optimum, outside sign-off.
 
-The project needs `signoff`, the sign-off tool installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every item that fails is listed with its reason in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every item that fails is listed with its reason in `signoff/pending`, which CI prints, so the verdict we expect today is SIGNOFF OPEN. The last whole clean-clone run (2026-12-20) ended SIGNOFF FAIL on the two balun rows alone, because their deck has no supply and signoff asks such a row to say so. Both rows now give that reason, and they pass at all four corners under `signoff sim`. The whole sign-off has not been run again since that change.
 
 ## Layout of the repository
 
