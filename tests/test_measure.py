@@ -18,7 +18,7 @@ def differential(record, swapped=False):
 
 
 def test_known_harmonics_within_a_tenth_of_a_db():
-    record = measure.read_raw(CASES / "harmonics.raw")
+    record = measure.read_raw(CASES / "harmonics.rec")
     phasors = measure.harmonics(record["time"], differential(record), F0, 0.5e-9, 16)
     for order, (amplitude, _) in KNOWN.items():
         expected = measure.dbm(amplitude, measure.LOAD_OHM)
@@ -26,13 +26,13 @@ def test_known_harmonics_within_a_tenth_of_a_db():
 
 
 def test_known_phase_of_the_sixth():
-    record = measure.read_raw(CASES / "harmonics.raw")
+    record = measure.read_raw(CASES / "harmonics.rec")
     phasor = measure.harmonics(record["time"], differential(record), F0, 0.0, 16)[6]
     assert abs(math.degrees(math.atan2(phasor.imag, phasor.real)) - 60.0) < 1.0
 
 
 def test_swapped_polarity_moves_the_sixth_by_half_a_turn():
-    record = measure.read_raw(CASES / "harmonics.raw")
+    record = measure.read_raw(CASES / "harmonics.rec")
     straight = measure.harmonics(record["time"], differential(record), F0, 0.5e-9, 16)[6]
     swapped = measure.harmonics(record["time"], differential(record, swapped=True), F0, 0.5e-9, 16)[6]
     turn = math.degrees(math.atan2((swapped / straight).imag, (swapped / straight).real))
@@ -62,13 +62,13 @@ def test_return_loss_of_known_loads():
     assert measure.return_loss(1.0, 1.0 / 25) == pytest.approx(-20 * math.log10(1 / 3), abs=1e-6)
 
 
-@pytest.mark.parametrize("name, words", [("truncated.raw", "truncated"), ("garbled.raw", "sizes")])
+@pytest.mark.parametrize("name, words", [("truncated.rec", "truncated"), ("garbled.rec", "sizes")])
 def test_broken_record_raises(name, words):
     with pytest.raises(measure.RecordError, match=words):
         measure.read_raw(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", None])
+@pytest.mark.parametrize("name", ["truncated.rec", "garbled.rec", None])
 def test_broken_record_fails_the_command(tmp_path, capsys, name):
     if name:
         shutil.copy(CASES / name, tmp_path / "chain.raw")
@@ -79,6 +79,6 @@ def test_broken_record_fails_the_command(tmp_path, capsys, name):
 
 
 def test_window_outside_the_record_fails():
-    record = measure.read_raw(CASES / "harmonics.raw")
+    record = measure.read_raw(CASES / "harmonics.rec")
     with pytest.raises(measure.RecordError, match="outside"):
         measure.harmonics(record["time"], differential(record), F0, 5e-9, 16)

@@ -1,4 +1,4 @@
-"""Writes the synthetic records in this folder (harmonics.raw, truncated.raw, garbled.raw).
+"""Writes the synthetic records in this folder (harmonics.rec, truncated.rec, garbled.rec).
 
 Run from the project root: python3 tests/cases/make_cases.py
 """
@@ -18,7 +18,7 @@ KNOWN = {1: (0.010, 30.0), 2: (0.030, -45.0), 3: (0.005, 90.0), 4: (0.020, 10.0)
 
 def raw_bytes(names, columns):
     points = len(columns[0])
-    header = ["Title: synthetic record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+    header = ["Title: synthetic record written by tests/cases/make_cases.py", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
     header.append("Binary:")
@@ -36,10 +36,10 @@ def main():
     names = ["time", "v(out_p)", "v(out_n)"]
     columns = [time, common + differential / 2, common - differential / 2]
     whole = raw_bytes(names, columns)
-    (HERE / "harmonics.raw").write_bytes(whole)
-    (HERE / "truncated.raw").write_bytes(whole[: len(whole) // 2])
+    (HERE / "harmonics.rec").write_bytes(whole)
+    (HERE / "truncated.rec").write_bytes(whole[: len(whole) // 2])
     garbled = whole.decode("latin-1").split("Binary:")[0].replace("No. Points: ", "No. Points: twelve")
-    (HERE / "garbled.raw").write_bytes(garbled.encode("latin-1") + b"Binary:\n" + b"\x00" * 64)
+    (HERE / "garbled.rec").write_bytes(garbled.encode("latin-1") + b"Binary:\n" + b"\x00" * 64)
 
 
 if __name__ == "__main__":
