@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was taken. Figures are from schematic runs at the corner named.
+Each entry is a failure met while building the first cut, with its cause and the fix that was taken. Figures are schematic. Block figures come from `signoff sim` runs of the named bench at the corner named, made while designing, and chain figures from the clean-clone `.ci/run` of 2026-12-20.
 
 Chain bench
 -----------
@@ -11,6 +11,10 @@ Chain bench
 **The search ends at the top code.** At tt and slow_cold the chain's search settles at code 31. The DAC spans 0.89 to 1.01 V at tt, while the pair's 6f0 keeps rising to about 1.3 V, where the pair would carry 3.7 mA per emitter and forward-bias its base-collector junctions by 0.4 V. We kept the DAC under the rated current and accept that the optimum lies above its range for now. The optimum is also flat (about 30 dB/V^2), so a step of 0.05 to 0.15 dB per code near it would need 40 to 70 mV per code, which 32 codes of a Vbe bias cannot span. A larger pair that reaches its second maximum within the rated current density is the next step.
 
 **The balun rows errored under the whole sign-off.** Run one corner at a time, the balun bench met its rows. Across the four corners, signoff refused them because the deck never uses vdd, so the same figure would be reported under every corner's name. The balun is passive, and only its kit capacitors follow the corner. Each balun row now gives that as its reason.
+
+**The logic testbench flagged known outputs as unknown.** Icarus returned true from `$isunknown` on a concatenation of known outputs, and a reset held low from time zero gave no edge to the asynchronous reset. The testbench now tests the reduction XOR against x, and drops reset from high at 1 ns.
+
+**A DAC fault with a wrong binary weight voided its row.** A bit-3 mirror drawn at the wrong width makes some steps negative, so the step ratio came out negative and signoff would not judge it. The planted DAC fault widens the step resistor instead, which leaves every step positive and unequal (ratio 1.54 at tt).
 
 **Straight-line resampling lost 0.1 dB at 7f0.** The measurement code resamples the simulator's uneven steps onto a uniform grid before the DFT. Linear interpolation between points 2 ps apart damps 28 and 32 GHz by about 0.1 dB, which the synthetic test caught at 7f0. Cubic Hermite interpolation with slopes from the neighbouring points brings every order within 0.003 dB.
 
