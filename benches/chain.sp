@@ -1,9 +1,10 @@
 Borsix chain: 4 GHz LO in, bias search from mid-code, records before and after the search
 .include ../circuits/borsix.spice
 
-.param fin=4e9 bal_db=0 bal_deg=0
-* 0 dBm available from 50 ohm is 0.632 V peak open circuit
-.param lo_open_peak=0.6325
+.param fin=4e9 bal_db=0 bal_deg=0 lo=1
+* 0 dBm available from 50 ohm is 0.632 V peak open circuit; lo=0 runs the
+* search before the LO arrives
+.param lo_open_peak={0.6325*lo}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -30,15 +31,18 @@ rload rf_out_p rf_out_n 100
 
 .save v(rf_in) i(vsense) v(fin_probe) v(rf_out_p) v(rf_out_n) v(done)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(vddl) i(vvdd) i(vvddl)
-.save v(xdut.inp) v(xdut.inn) v(xdut.cp) v(xdut.cn) v(xdut.xpair.tail)
+.save v(xdut.inp) v(xdut.inn) v(xdut.cp) v(xdut.cn) v(xdut.xpair.ep) v(xdut.xpair.en)
 .save v(xdut.xquad.qbp) v(xdut.xquad.qbn) v(xdut.ep) v(xdut.en) v(xdut.qoutp) v(xdut.qoutn)
-.save v(xdut.vbias) v(xdut.vdet)
+.save v(xdut.vbias) v(xdut.vdet) v(xdut.vref)
+.save @q.xdut.xpair.xq1a.qnpn13g2[ic] @q.xdut.xpair.xq1b.qnpn13g2[ic] @q.xdut.xpair.xq1ca.qnpn13g2[ic] @q.xdut.xpair.xq1cb.qnpn13g2[ic]
+.save @q.xdut.xpair.xq2a.qnpn13g2[ic] @q.xdut.xpair.xq2b.qnpn13g2[ic] @q.xdut.xpair.xq2ca.qnpn13g2[ic] @q.xdut.xpair.xq2cb.qnpn13g2[ic]
 
 * Trapezoidal steps of at most 2 ps hold 6f0 within 0.1 dB of a 0.5 ps gear run,
 * where gear at 2 ps damps it by 2.4 dB.
 .option method=trap reltol=1e-3
 .tran 1p 140n 0 2p
 .control
+set num_threads=1
 run
 write chain.raw
 .endc

@@ -152,6 +152,24 @@ def window_figures(record, f0, start, periods):
     return levels, worst_rejection(levels)[1]
 
 
+def spur_level(time, values, f0, start, periods, highest=10):
+    """Power outside the bins of n*f0 (n = 0 to highest) against 6f0, in dB.
+
+    The window holds whole periods, so every harmonic falls on a bin of its own
+    and anything between them is a tone that is not a harmonic of the input.
+    """
+    stop = start + periods / f0
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise RecordError("spur window lies outside the record")
+    samples = periods * 64 * highest
+    grid = start + np.arange(samples) * (stop - start) / samples
+    spectrum = np.abs(np.fft.rfft(cubic(time, values, grid))) ** 2
+    limit = periods * highest + periods // 2
+    bins = np.arange(limit + 1)
+    outside = spectrum[bins[(bins % periods) != 0]].sum()
+    return 10 * math.log10(max(outside, 1e-30) / spectrum[MAIN_ORDER * periods])
+
+
 def device_voltages(record, f0, start, periods):
     """Smallest mean Vce, largest instantaneous Vce and largest forward Vbc of the pair and quad."""
     time = vector(record, "time")
@@ -161,9 +179,9 @@ def device_voltages(record, f0, start, periods):
         return vector(record, f"v(xdut.{name})")[keep]
 
     # in a Gilbert quad every collector meets both emitter nodes and both bases
-    collector_emitter = [("cp", "xpair.tail"), ("cn", "xpair.tail")]
+    collector_emitter = [(f"c{c}", f"xpair.e{e}") for c in "pn" for e in "pn"]
     collector_emitter += [(f"qout{c}", f"e{e}") for c in "pn" for e in "pn"]
-    base_collector = [("inp", "cp"), ("inn", "cn")]
+    base_collector = [("inp", "cp"), ("inn", "cn"), ("vref", "cp"), ("vref", "cn")]
     base_collector += [(f"xquad.qb{b}", f"qout{c}") for b in "pn" for c in "pn"]
 
     vce = [node(c) - node(e) for c, e in collector_emitter]
@@ -193,6 +211,7 @@ def chain(folder):
 
     port = harmonics(time, vector(record, "v(rf_in)"), f0, after, periods, orders=[1])[1]
     current = harmonics(time, vector(record, "i(vsense)"), f0, after, periods, orders=[1])[1]
+    output = vector(record, "v(rf_out_p)") - vector(record, "v(rf_out_n)")
 
     keep = (time >= after) & (time <= after + periods / f0)
     weights = np.gradient(time[keep])
@@ -206,11 +225,14 @@ def chain(folder):
     code = sum(1 << bit for bit, high in enumerate(bits) if high)
     vce_min, vce_peak, vbc = device_voltages(record, f0, after, periods)
 
+    # mean collector current of every unit of the pair, signal and catch
+    units = [f"@q.xdut.xpair.xq{side}{kind}{unit}.qnpn13g2[ic]" for side in "12" for kind in ("", "c") for unit in "ab"]
+    unit_ma = [1e3 * np.sum(vector(record, name)[keep] * weights) / np.sum(weights) for name in units]
+
     figures = {
         "pout6_dbm": trimmed[MAIN_ORDER],
         "rej_worst_dbc": rejection,
         "rej_untrimmed_dbc": rejection_untrimmed,
-        "rl_in_db": return_loss(port, current),
         "pdc_mw": power * 1e3,
         "code": code,
         "pout6_untrimmed_dbm": untrimmed[MAIN_ORDER],
@@ -218,20 +240,118 @@ def chain(folder):
         "vce_dc_min_v": vce_min,
         "vce_peak_max_v": vce_peak,
         "vbc_fwd_max_v": vbc,
+        "ic_emitter_max_ma": max(unit_ma),
+        "pair_ma": sum(unit_ma),
+        "vdet_v": float(np.mean(vector(record, "v(xdut.vdet)")[keep])),
+        "spur_dbc": spur_level(time, output, f0, after, periods),
     }
+    # with the LO off there is no incident wave to reflect
+    if abs(port) > 1e-3:
+        figures["rl_in_db"] = return_loss(port, current)
     for order in ORDERS:
         if order != MAIN_ORDER:
             figures[f"h{order}_dbc"] = trimmed[order] - trimmed[MAIN_ORDER]
     return figures
 
 
+# code sweep
+
+def maxima(levels):
+    """Indices of the local maxima of a sequence, its ends included, plateaus counted once."""
+    values = list(levels)
+    if len(values) < 2:
+        raise RecordError("a sweep needs at least two points")
+    found = []
+    index = 0
+    while index < len(values):
+        end = index
+        while end + 1 < len(values) and values[end + 1] == values[index]:
+            end += 1
+        left_lower = index == 0 or values[index - 1] < values[index]
+        right_lower = end == len(values) - 1 or values[end + 1] < values[index]
+        if left_lower and right_lower:
+            found.append(index)
+        index = end + 1
+    return found
+
+
+def zero_crossings(time, values, rising):
+    """Times where values cross zero upwards (rising) or downwards, by linear interpolation."""
+    sign = np.signbit(values)
+    edges = np.flatnonzero(sign[:-1] & ~sign[1:]) if rising else np.flatnonzero(~sign[:-1] & sign[1:])
+    share = values[edges] / (values[edges] - values[edges + 1])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def quarter_error(time, current, steering, f0, start, stop):
+    """Mean lag of the steering's crossings behind the current's, less a quarter period, in degrees.
+
+    Rising and falling crossings are averaged apart and the larger error is returned,
+    so a duty error cannot hide behind a delay error.
+    """
+    keep = (time >= start) & (time <= stop)
+    errors = []
+    for rising in (True, False):
+        lead = zero_crossings(time[keep], current[keep], rising)
+        lag = zero_crossings(time[keep], steering[keep], rising)
+        delays = [lag[lag > t][0] - t for t in lead if np.any(lag > t)]
+        if len(delays) < 4:
+            raise RecordError("too few crossings for the quarter-period error")
+        errors.append((np.mean(delays) * f0 - 0.25) * 360)
+    return max(errors, key=abs)
+
+
+def core(folder):
+    record = read_raw(Path(folder) / "core.raw")
+    time = vector(record, "time")
+    f0 = float(np.median(vector(record, "v(fin_probe)")))
+    slot = float(np.median(vector(record, "v(slot_probe)")))
+    lead = float(np.median(vector(record, "v(lead_probe)")))
+    if not 1e9 < f0 < 10e9 or not 1e-9 <= slot <= 20e-9:
+        raise RecordError(f"probes read {f0:g} Hz and a {slot:g} s slot")
+    periods = int(slot * f0 / 2)
+    output = vector(record, "v(rf_out_p)") - vector(record, "v(rf_out_n)")
+    cascode_in = vector(record, "v(outp)") - vector(record, "v(outn)")
+
+    # 6f0 at the load over the last half of every code's slot
+    levels = []
+    for code in range(32):
+        start = lead + (code + 1) * slot - periods / f0
+        levels.append(dbm(harmonics(time, output, f0, start, periods, orders=[MAIN_ORDER])[MAIN_ORDER], LOAD_OHM))
+    best = int(np.argmax(levels))
+    neighbours = [levels[c] for c in (best - 1, best + 1) if 0 <= c < 32]
+    start = lead + (best + 1) * slot - periods / f0
+    stop = start + periods / f0
+
+    inner = harmonics(time, cascode_in, f0, start, periods)
+    inner_dbv = {order: 20 * math.log10(max(abs(phasor), 1e-15)) for order, phasor in inner.items()}
+    current = vector(record, "i(vicp)") - vector(record, "i(vicn)")
+    steering = vector(record, "v(xquad.qbp)") - vector(record, "v(xquad.qbn)")
+    keep = (time >= start) & (time <= stop)
+    weights = np.gradient(time[keep])
+    pair_ma = -1e3 * np.sum((vector(record, "i(vicp)") + vector(record, "i(vicn)"))[keep] * weights) / np.sum(weights)
+
+    figures = {"optimum_code": best, "maxima": len(maxima(levels)), "pout6_opt_dbm": levels[best],
+               "drop1_db": levels[best] - max(neighbours), "span_db": levels[best] - min(levels)}
+    for order in (1, 2, 3, 4, 5, 7, 8):
+        figures[f"h{order}_dbc"] = inner_dbv[order] - inner_dbv[MAIN_ORDER]
+    figures["h6_dbv"] = inner_dbv[MAIN_ORDER]
+    figures["quarter_error_deg"] = abs(quarter_error(time, current, steering, f0, start, stop))
+    figures["pair_ma"] = pair_ma
+    figures["ic_per_emitter_ma"] = pair_ma / 8
+    figures["vbc_pair_max_v"] = max(np.max((vector(record, f"v(in{side})") - vector(record, f"v(c{side})"))[keep]) for side in "pn")
+    for code, level in enumerate(levels):
+        figures[f"p6_c{code:02d}_dbm"] = level
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="borsix.measure", description=__doc__)
-    parser.add_argument("bench", choices=["chain"])
+    parser.add_argument("bench", choices=["chain", "core"])
     parser.add_argument("folder")
     arguments = parser.parse_args(argv)
     try:
-        figures = chain(arguments.folder)
+        figures = {"chain": chain, "core": core}[arguments.bench](arguments.folder)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@
 
 * RF path
 xbalun rf_in inp inn ct vss balun bal_db={bal_db} bal_deg={bal_deg}
-xpair inp inn ct vbias cp cn vss thg_pair
+xpair inp inn ct vbias vref vlim cp cn vss thg_pair
 xquadrature cp cn ep en bp bn quadrature
 xquad ep en bp bn qoutp qoutn vdd vss quad
 xinterstage qoutp qoutn vdd interstage
@@ -19,30 +19,28 @@ xtank rf_out_p rf_out_n vdd tank
 * bias loop
 xdetector rf_out_p rf_out_n vdet vdd vss peak_det
 xcomparator vdet clk_buf sel_a sel_b dout vddl vss samp_comp
-xdac code4 code3 code2 code1 code0 vbias vdd vddl vss bias_dac
+xdac code4_n code3_n code2_n code1_n code0_n vbias vref vlim vdd vddl vss bias_dac
 
-* logic buffers at vddl
+* kit cells where the logic drives analog nets, at vddl
+* Inverters on the code lines save two devices a bit in every simulation step,
+* and the DAC takes the inverted bits.
 xbuf_clk clk_buf clk vddl vss sg13g2_buf_1
-xbuf_rst rst_buf rst_n vddl vss sg13g2_buf_1
-xinv_dout dout_n dout vddl vss sg13g2_inv_1
-xbuf_code4 code4 code4_l vddl vss sg13g2_buf_1
-xbuf_code3 code3 code3_l vddl vss sg13g2_buf_1
-xbuf_code2 code2 code2_l vddl vss sg13g2_buf_1
-xbuf_code1 code1 code1_l vddl vss sg13g2_buf_1
-xbuf_code0 code0 code0_l vddl vss sg13g2_buf_1
 xbuf_sel_a sel_a sel_a_l vddl vss sg13g2_buf_1
 xbuf_sel_b sel_b sel_b_l vddl vss sg13g2_buf_1
-xbuf_done done done_l vddl vss sg13g2_buf_1
+xinv_code4 code4_n code4 vddl vss sg13g2_inv_1
+xinv_code3 code3_n code3 vddl vss sg13g2_inv_1
+xinv_code2 code2_n code2 vddl vss sg13g2_inv_1
+xinv_code1 code1_n code1 vddl vss sg13g2_inv_1
+xinv_code0 code0_n code0 vddl vss sg13g2_inv_1
 
 * search logic
 * Bridges switch at half of vddl with 20 ps edges, because XSPICE's 1 ns
-* defaults would eat a fifth of the half cycle. dout comes back through a kit
-* inverter, undone by the ~ on the logic's input.
-atologic [clk_buf rst_buf dout_n] [clk_d rst_d dout_n_d] tologic
+* defaults would eat a fifth of the half cycle.
+atologic [clk_buf rst_n dout] [clk_d rst_d dout_d] tologic
 .model tologic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=20p fall_delay=20p
-asearch [clk_d rst_d ~dout_n_d] [code4_d code3_d code2_d code1_d code0_d sel_a_d sel_b_d done_d] searchlogic
+asearch [clk_d rst_d dout_d] [code4_d code3_d code2_d code1_d code0_d sel_a_d sel_b_d done_d] searchlogic
 .model searchlogic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/search.vvp"] delay=20p
-atoanalog [code4_d code3_d code2_d code1_d code0_d sel_a_d sel_b_d done_d] [code4_l code3_l code2_l code1_l code0_l sel_a_l sel_b_l done_l] toanalog
+atoanalog [code4_d code3_d code2_d code1_d code0_d sel_a_d sel_b_d done_d] [code4 code3 code2 code1 code0 sel_a_l sel_b_l done] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vddl} t_rise=20p t_fall=20p
 
 * wire loads between blocks, 0.2 fF/um over the estimated route lengths
@@ -55,5 +53,7 @@ cw_qoutn qoutn vss 6f
 cw_out_p rf_out_p vss 8f
 cw_out_n rf_out_n vss 8f
 cw_vbias vbias vss 10f
+cw_vref vref vss 10f
+cw_vlim vlim vss 10f
 cw_vdet vdet vss 10f
 .ends borsix

@@ -1,17 +1,32 @@
-* thg_pair: third-harmonic transconductance pair
-.subckt thg_pair inp inn ct vbias cp cn vss
+* thg_pair: third-harmonic pair, each side a current-steering pair over its own source
+.subckt thg_pair inp inn ct vbias vref vlim cp cn vss
 
-* pair
-* Nx=2 keeps the upper current clipping within reach of 0 dBm at about 6 mA per side
-xq1 cp inp tail vss npn13G2 Nx=2
-xq2 cn inn tail vss npn13G2 Nx=2
+* side p: signal, catch (collector crossed to cn) and source
+* Unit Nx=1 devices in pairs, so the layout can draw them ABBA with their own mismatch.
+xq1a cp inp ep vss npn13G2 Nx=1
+xq1b cp inp ep vss npn13G2 Nx=1
+xq1ca cn vref ep vss npn13G2 Nx=1
+xq1cb cn vref ep vss npn13G2 Nx=1
+* NMOS source, under 0.12 V of saturation voltage at 4.2 mA, so it holds at slow_cold
+xms1 ep vlim sp vss sg13_lv_nmos w=200u l=0.5u ng=20 ad=34p as=37p pd=220u ps=242u
+xrs1 sp vss vss rsil w=4u l=2u
 
-* tail and base bias
-* about 8 ohm, so the shared tail stays near 0.1 V at 13 mA
-xrt tail vss vss rsil w=10u l=10u
-* about 1 kohm, lowers Vbe as the rectified base current grows with drive
-xrb vbias ct vss rppd w=1u l=3.5u
-* centre tap decoupling, 0.6 pF
+* side n
+xq2a cn inn en vss npn13G2 Nx=1
+xq2b cn inn en vss npn13G2 Nx=1
+xq2ca cp vref en vss npn13G2 Nx=1
+xq2cb cp vref en vss npn13G2 Nx=1
+xms2 en vlim sn vss sg13_lv_nmos w=200u l=0.5u ng=20 ad=34p as=37p pd=220u ps=242u
+xrs2 sn vss vss rsil w=4u l=2u
+
+* drive clamp
+* Antiparallel diodes hold the differential drive near one Vbe, so the duty
+* sensitivity moves less over input power.
+xqd1 inp inp inn vss npn13G2 Nx=1
+xqd2 inn inn inp vss npn13G2 Nx=1
+
+* base bias
+xrb vbias ct vss rppd w=1u l=2u
 xcct ct vss cap_cmim w=20u l=20u
 
 * wire loads, 0.2 fF/um Metal3 over 10 to 30 um routes
@@ -19,7 +34,10 @@ cw_inp inp vss 4f
 cw_inn inn vss 4f
 cw_cp cp vss 6f
 cw_cn cn vss 6f
-cw_tail tail vss 4f
+cw_ep ep vss 3f
+cw_en en vss 3f
 cw_ct ct vss 2f
 cw_vbias vbias vss 2f
+cw_vref vref vss 3f
+cw_vlim vlim vss 3f
 .ends thg_pair

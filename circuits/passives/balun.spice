@@ -14,8 +14,8 @@
 * are linear fits against the pair's stand-in at 4 GHz, and their offsets null the imbalance that
 * the interwinding capacitance leaves.
 
-.subckt balun rf_in inp inn ct vss bal_db=0 bal_deg=0
-.param lpri=1n lsec=6.7n kps=0.7 dkps=0.1 khalfp=0.4 khalfs=0.6 qind=15 fcal=4g
+.subckt balun rf_in inp inn ct vss bal_db=0 bal_deg=0 lsec=13.4n c1w=46.4u c2w=6u rtl=2.92u
+.param lpri=1n kps=0.7 dkps=0.1 khalfp=0.4 khalfs=0.6 qind=15 fcal=4g
 .param lp_half={lpri/(2*(1+khalfp))} ls_half={lsec/(2*(1+khalfs))}
 .param skew_off=0.006856 skew_db=0.061861 skew_deg=-0.002309
 .param tilt_off=0.011124 tilt_db=0.189542 tilt_deg=0.142707
@@ -25,7 +25,7 @@
 .param chalf=60f
 
 * series match
-xc1 rf_in pa cap_cmim w=46.4u l=46.4u       $ 3.25 pF, resonates the primary leakage at 4 GHz
+xc1 rf_in pa cap_cmim w={c1w} l={c1w}       $ 3.25 pF, resonates the primary leakage at 4 GHz
 
 * primary
 lp1 pa pa_r {lp_half}
@@ -54,9 +54,9 @@ cgp inp vss {chalf}
 cgn inn vss {chalf}
 
 * differential match
-xc2 inp inn cap_cmim w=10.4u l=10.4u        $ 164 fF, tunes the secondary to 4 GHz with the bases
+xc2 inp inn cap_cmim w={c2w} l={c2w}        $ 164 fF, tunes the secondary to 4 GHz with the bases
 
 * termination
-xrtp inp ct vss rppd w=2u l={1.46u*(1+tilt)}  $ 225 ohm halves, 450 ohm differential
-xrtn inn ct vss rppd w=2u l={1.46u*(1-tilt)}
+xrtp inp ct vss rppd w=2u l={rtl*(1+tilt)}  $ 225 ohm halves, 450 ohm differential
+xrtn inn ct vss rppd w=2u l={rtl*(1-tilt)}
 .ends balun
