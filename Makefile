@@ -3,8 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
+# Python with the klayout module, and the kit's KLayout technology for its PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl chain test pytest signoff cases clean loop
+.PHONY: all setup rtl layout chain test pytest signoff cases clean loop
 
 all: chain
 
@@ -24,6 +27,10 @@ $(BUILD)/rtl/search.vvp: rtl/search.sv | setup
 
 rtl: $(BUILD)/rtl/search.vvp
 
+# drawn core cells, build/layout/CELL.gds; always redrawn, since it takes seconds
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
 # the whole chain at typical: one run at 4 GHz, balanced, no mismatch
 chain: setup rtl
 	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt --samples 0 --at fin=4e9 --at bal_db=0 --at bal_deg=0
@@ -32,7 +39,8 @@ chain: setup rtl
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
+	$(SIGNOFF) run signoff/quad.toml
 	$(SIGNOFF) run signoff/borsix.toml
 
 test: pytest signoff

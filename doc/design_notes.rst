@@ -64,3 +64,14 @@ Bias loop
 **A clocked or current-source tail coupled one hold into the other.** A clocked tail lifted both holds by 0.3 V at the strobe, and a current-source tail let 25% of switch B's charge land on the held A reading. The input pair's sources now sit on vddl. The price is little gain ahead of the latch, so the latch's own mismatch sets the offset (0.3 to 12 mV over 8 samples). A preamplifier with a gain near 10 is the planned fix.
 
 **The output SR latch gave hysteresis.** Its load depended on its state, which favoured the previous decision by more than 5 mV. Equal inverters now isolate the StrongARM from a NAND latch.
+
+Layout
+------
+
+The quad is the first drawn cell (``layout/core.py``, ``signoff/quad.toml``). Its figures come from ``signoff extract signoff/quad.toml quad`` on each version of the layout, and the core figures from ``signoff sim signoff/borsix.toml core --corner tt``, once on the schematic and once on the extracted quad.
+
+**The two outputs saw different wiring.** In the first arrangement each output kept the same collector track in both rows and had one Metal4 riser, outp on the left and outn on the right. Because outp's units are the outer columns, its tracks ran the full width, and it had 4.9 fF to vss against 2.9 fF on outn. Each output now takes the inner track of one row and the outer track of the other, with a riser at each end, which gives 5.04 and 5.06 fF. That doubled the length over which the two outputs run side by side, and their coupling rose from 3.1 to 8.1 fF at 0.5 um spacing. With 1.5 um between the tracks and between the risers it is 3.7 fF.
+
+**The base tracks coupled 2.6 fF.** The qbp and qbn tracks between the rows were 0.5 um apart. At 1.4 um the coupling is 1.6 fF.
+
+**C_b's bottom plate loads the bases.** The extraction gives 11 fF from each quad base to vss, where the schematic estimated 3 fF. About 7.5 fF of it is the Metal5 plate of the 26 um C_b over the substrate. On the extracted quad, 6f0 at the cascode input fell from -10.1 to -13.8 dBV at tt. A schematic run with only these base capacitances added lost 2.8 dB, and one with only the collector-side capacitances gained 0.2 dB, so the loss comes through the quadrature network's secondaries, whose inductance was trimmed against the schematic's base load. Turning C_b over moves the same plate to bp and changed nothing (-13.0 dBV). Retrimming lsec from 7.4 to 6.2 nH took back 1.2 dB and brought the quarter-period error from 2.4 to 0.7 degrees. We leave the trim until the pair is drawn, because the pair's collectors load the same network.

@@ -1,0 +1,259 @@
+# Borsix drawn core: placement and matching of the leaf cells, written to build/layout/CELL.gds.
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+TECH = os.path.join(KIT, "libs.tech", "klayout")
+sys.path.append(os.path.join(TECH, "python"))
+sys.path.append(os.path.join(TECH, "python", "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+OUT = "build/layout"
+
+# layers
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+M1, M2, M3, M4, M5, TM1 = range(6)
+
+# via size, space and metal enclosure, Via1 to Via4 and TopVia1
+VIA_RULES = [(0.19, 0.29, 0.05)] * 4 + [(0.42, 0.42, 0.42)]
+
+# kit npn13G2 unit cell: pitch, bars and emitter pad relative to its origin
+NPN_PITCH = 6.7
+NPN_BOTTOM = -3.33
+COLLECTOR_BAR = (-0.925, 1.01, 0.925, 1.25)
+BASE_BAR = (-0.975, -1.26, 0.975, -1.02)
+EMITTER_PAD = (-0.925, -0.785, 0.925, 0.77)
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.layers = {spec: self.layout.layer(*spec) for spec in METALS + VIAS}
+        self.kit = None
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.top.shapes(self.layer(spec)).insert(box)
+        return box
+
+    def metal(self, level, x1, y1, x2, y2):
+        return self.box(METALS[level], x1, y1, x2, y2)
+
+    def label(self, level, text, x, y):
+        number = METALS[level][0]
+        self.top.shapes(self.layer((number, 25))).insert(db.DText(text, db.DTrans(grid(x), grid(y))))
+        self.box((number, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    # via arrays
+    def vias(self, level, x1, y1, x2, y2):
+        size, space, margin = VIA_RULES[level]
+        pitch = size + space
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        left = grid((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        bottom = grid((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(VIAS[level], x, y, x + size, y + size)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        for level in range(low, high + 1):
+            self.metal(level, x1, y1, x2, y2)
+        for level in range(low, high):
+            self.vias(level, x1, y1, x2, y2)
+
+    # kit cells
+    def place(self, cell, x, y, mirror=False):
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(grid(x), grid(y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def fixed(self, name):
+        if self.kit is None:
+            self.kit = db.Layout()
+            self.kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
+        existing = self.layout.cell(name)
+        if existing:
+            return existing
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(self.kit.cell(name))
+        return cell
+
+    def pcell(self, name, **params):
+        return self.layout.create_cell(name, "SG13_dev", params)
+
+    def write(self):
+        os.makedirs(OUT, exist_ok=True)
+        self.layout.write(os.path.join(OUT, self.name + ".gds"))
+
+
+# placement helpers
+
+def hbt_row(drawing, x_center, y, count, mirror=False):
+    """Unit npn13G2 cells abutting in a row; returns their centres."""
+    npn = drawing.fixed("npn13G2")
+    first = x_center - NPN_PITCH * (count - 1) / 2
+    centres = [first + index * NPN_PITCH for index in range(count)]
+    for x in centres:
+        drawing.place(npn, x, y, mirror)
+    return centres
+
+
+def bar(y, relative, mirror):
+    sign = -1 if mirror else 1
+    return sorted((y + sign * relative[1], y + sign * relative[3]))
+
+
+def strap(drawing, x1, x2, terminal, track):
+    """Metal2 from a device bar (Metal1) to a Metal3 track, with both vias."""
+    bottom, top = terminal
+    centre = (bottom + top) / 2
+    if track[0] > centre:
+        drawing.metal(M2, x1, centre - 0.1, x2, track[1])
+    else:
+        drawing.metal(M2, x1, track[0], x2, centre + 0.1)
+    drawing.vias(M1, x1, centre - 0.1, x2, centre + 0.1)
+    drawing.vias(M2, x1, track[0], x2, track[1])
+
+
+def resistor(drawing, x, y, width, length):
+    """rppd strip with its body upwards from (x, y); returns the Metal1 heads, bottom first."""
+    cell = drawing.pcell("rppd", w=f"{width}u", l=f"{length}u")
+    drawing.place(cell, x, y)
+    bottom = (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
+    top = (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+    return bottom, top
+
+
+def mim(drawing, x, y, width, length):
+    """cap_cmim with its MIM from (x, y); the plates are TopMetal1 (top) and Metal5 (bottom)."""
+    drawing.place(drawing.pcell("cmim", w=f"{width}u", l=f"{length}u"), x, y)
+    return (x + 0.4, y + 0.4, x + width - 0.4, y + length - 0.4), (x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6)
+
+
+# switching quad
+
+def quad():
+    drawing = Drawing("quad")
+    rows = -NPN_BOTTOM
+
+    # sizes as in circuits/quad.spice: C_b, cqb, feed, divider top and bottom
+    coupling, decoupling = 26, 30
+    feed, upper, lower = 7.5, 2.82, 17.63
+
+    # units: the emitter pairs are ABBA and BAAB, so each base and each collector has its centroid at the middle
+    ep_units = [("outp", "qbp"), ("outn", "qbn"), ("outn", "qbn"), ("outp", "qbp")]
+    en_units = [("outp", "qbn"), ("outn", "qbp"), ("outn", "qbp"), ("outp", "qbn")]
+    ep_x = hbt_row(drawing, 0, rows, 4)
+    en_x = hbt_row(drawing, 0, -rows, 4, mirror=True)
+    edge = ep_x[-1] + NPN_PITCH / 2
+
+    # tracks on Metal3: collectors outside the rows, bases between them
+    base_track = {"qbp": (0.7, 1.4), "qbn": (-1.4, -0.7)}
+    # Each output takes the inner track of one row and the outer of the other, so both see the same wiring.
+    out_track = {}
+    for sign, (near, far) in ((1, ("outp", "outn")), (-1, ("outn", "outp"))):
+        out_track[sign] = {
+            near: sorted((sign * (rows + 1.8), sign * (rows + 2.6))),
+            far: sorted((sign * (rows + 4.1), sign * (rows + 4.9))),
+        }
+
+    # emitters on Metal2 along each row
+    for y, mirror, name in ((rows, False, "ep"), (-rows, True, "en")):
+        low, high = bar(y, EMITTER_PAD, mirror)
+        drawing.metal(M2, -edge + 0.4, low, edge - 0.4, high)
+        drawing.label(M2, name, -edge + 1.0, (low + high) / 2)
+
+    # collector and base straps
+    base_spans = {"qbp": [], "qbn": []}
+    for y, mirror, centres, units, sign in ((rows, False, ep_x, ep_units, 1), (-rows, True, en_x, en_units, -1)):
+        for x, (collector, base) in zip(centres, units):
+            strap(drawing, x - 0.875, x + 0.875, bar(y, COLLECTOR_BAR, mirror), out_track[sign][collector])
+            # the two rows' base straps sit side by side so that they never overlap between the rows
+            offset = -0.575 * sign
+            strap(drawing, x + offset - 0.3, x + offset + 0.3, bar(y, BASE_BAR, mirror), base_track[base])
+            base_spans[base] += [x + offset - 0.3, x + offset + 0.3]
+
+    # outputs: full-width tracks on Metal3 and a Metal4 riser at each end, inner on one side and outer on the other
+    inner, outer = (edge + 0.4, edge + 1.2), (edge + 2.7, edge + 3.5)
+    risers = {"outp": (sorted((-inner[0], -inner[1])), outer), "outn": (sorted((-outer[0], -outer[1])), inner)}
+    for net, ends in risers.items():
+        for sign in (1, -1):
+            low, high = out_track[sign][net]
+            drawing.metal(M3, ends[0][0], low, ends[1][1], high)
+            for x1, x2 in ends:
+                drawing.vias(M3, x1, low, x2, high)
+        for x1, x2 in ends:
+            drawing.metal(M4, x1, out_track[-1][net][0], x2, out_track[1][net][1])
+        drawing.label(M4, net, sum(ends[0 if net == "outp" else 1]) / 2, 0)
+
+    # base coupling capacitors and feed resistors, mirrored about the middle
+    column = (edge + 4.1, edge + 5.5)
+    vqb_bus = (-11.2, -10.4)
+    for net, plate, side in (("qbp", "bp", -1), ("qbn", "bn", 1)):
+        low, high = base_track[net]
+        near, far = side * column[0], side * column[1]
+        drawing.metal(M3, min(base_spans[net] + [far]), low, max(base_spans[net] + [far]), high)
+        drawing.stack(M1, M5, near, -1.4, far, 1.4)
+        drawing.label(M3, net, (near + far) / 2, (low + high) / 2)
+
+        cap_x = side * (column[1] + 1.1) - (coupling if side < 0 else 0)
+        mim(drawing, cap_x, -coupling / 2, coupling, coupling)
+        drawing.metal(M5, far, low, side * (column[1] + 1.2), high)
+        drawing.label(TM1, plate, cap_x + coupling / 2, 0)
+
+        bottom, _ = resistor(drawing, side * sum(column) / 2 - 0.5, -0.48 - feed, 1, feed)
+        drawing.metal(M1, bottom[0], vqb_bus[0], bottom[2], bottom[3])
+        drawing.vias(M1, bottom[0], vqb_bus[0], bottom[2], vqb_bus[1])
+        bus_end = side * (sum(column) / 2 + 0.48)
+
+    # base bias: divider 0.2 V under vdd, decoupled by cqb
+    drawing.metal(M2, -bus_end, vqb_bus[0], bus_end, vqb_bus[1])
+    drawing.label(M2, "vqb", 0, sum(vqb_bus) / 2)
+    top_plate, bottom_plate = mim(drawing, -decoupling / 2, -13.9 - decoupling, decoupling, decoupling)
+    drawing.stack(M2, TM1, -1.05, -12.7, 1.05, vqb_bus[1])
+    drawing.metal(TM1, -1.05, top_plate[3] - 0.5, 1.05, -12.7)
+
+    drawing.stack(M1, TM1, -19.5, -17.0, -17.4, -14.9)
+    drawing.metal(TM1, -19.5, -17.0, top_plate[0] + 0.5, -14.9)
+    vdd, _ = resistor(drawing, -22.5, -17.1 - 0.43 - upper, 2, upper)
+    vss, _ = resistor(drawing, -18.95, -17.1 - 0.43 - lower, 1, lower)
+    drawing.metal(M1, vdd[0], -17.4, -17.4, -16.9)
+
+    drawing.metal(M1, vdd[0], vdd[1] - 1.5, vdd[2], vdd[3])
+    drawing.label(M1, "vdd", (vdd[0] + vdd[2]) / 2, vdd[1] - 1.0)
+
+    drawing.metal(M1, -23.0, -37.5, -17.0, vss[3])
+    drawing.stack(M1, M5, -19.0, -37.5, -17.0, -35.5)
+    drawing.metal(M5, -17.0, -37.5, bottom_plate[0] + 0.5, -35.5)
+    drawing.place(drawing.pcell("ptap1", w="0.78u", l="0.78u"), -22.5, -36.89)
+    drawing.label(M1, "vss", -20.5, -36.5)
+
+    drawing.write()
+    return drawing
+
+
+CELLS = {"quad": quad}
+
+if __name__ == "__main__":
+    for name in sys.argv[1:] or CELLS:
+        CELLS[name]()

@@ -9,7 +9,7 @@ rf_in 50 ohm -> balun -> thg_pair -> quadrature -> quad -> interstage -> cascode
                   +-------- bias_dac <- code[4:0] <- search (SV) <- dout <- samp_comp <- vdet <- peak_det
 ```
 
-This is the first cut: every block is schematic (hand-written SPICE on the PDK's devices), no block is drawn yet, and the whole chain is shown working at typical with its own search in the loop.
+This is the first cut: every block is schematic (hand-written SPICE on the PDK's devices), and the whole chain is shown working at typical with its own search in the loop. Of the drawn core, the switching quad is drawn so far (see Drawn core below).
 
 ## Results
 
@@ -34,12 +34,29 @@ The search ends at the top code at every corner, because the pair's 6f0 keeps ri
 
 One chain run at tt took 12 CPU minutes (`make chain`, with CI running beside it), against a budget of 4, and a fast_cold run about 50, because its Newton iterations per step nearly double. Most of it is about 130 PSP MOS devices evaluated at every step of a 140 ns run held to 2 ps steps by the 24 GHz output. The whole `.ci/run` took 69 minutes on 8 cores (378 CPU minutes), against an aim of 30. The three fast_cold chain runs set that wall time. The chain bench's time limit is 75 minutes for the same reason.
 
+## Drawn core
+
+The switching quad is drawn by `layout/core.py` from the kit's fixed npn13G2 cell and its rppd and cmim PCells. Q3 to Q6 are two Nx=1 units each, in two rows (ABBA on `ep`, BAAB on `en`), so that every base and every collector has its centroid at the middle of the array. The two C_b capacitors and the base feed resistors sit on either side, and the bias divider and its decoupling capacitor below. Its own configuration, `signoff/quad.toml`, passes (`signoff run signoff/quad.toml`, SIGNOFF PASS), and `signoff/borsix.toml` simulates its extracted netlist.
+
+| figure | value |
+|---|---|
+| area (bounding box) | 5415 um^2 |
+| DRC (kit deck) | no violation |
+| LVS | 15 devices and 8 ports match |
+| wiring capacitance, extracted | 84.6 fF |
+| 6f0 of the quad alone (`benches/quad_cell.sp`), worst corner | 1.41 mA at slow_cold, against at least 1.22 mA |
+
+![quad layout](doc/layout_quad.png)
+
+On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes). The pair and the output stage are not drawn yet.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and the rows they meet or miss |
-| `make test` | pytest on the measurement code, then `signoff run signoff/borsix.toml` |
+| `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml` and `signoff/borsix.toml` |
+| `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` (`layout/core.py`, KLayout's Python module) |
 
 Both install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path) and build the search logic for ngspice's `d_cosim` (`make rtl`). `.ci/run` installs the packages, builds from source and runs `make test`. `make chain` exits non-zero while a row it holds at typical is missed (today the pair's base-collector forward bias, 0.32 V against 0.3 V). `make loop` runs the bias loop alone around a known optimum, outside sign-off.
 
@@ -51,6 +68,7 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 |---|---|
 | `circuits/` | one block a file (`thg_pair`, `quad`, `cascode_out`, `bias_dac`, `peak_det`, `samp_comp`) and the top level `borsix.spice` |
 | `circuits/passives/` | lumped models of the balun, the quad's quadrature network, the interstage and the output tank |
+| `layout/` | `core.py`, the KLayout script that draws the core's leaf cells, and `picture.py` for the documents' pictures |
 | `rtl/` | `search.sv`, the bias search |
 | `benches/` | ngspice decks: the chain and one short bench for each block |
 | `borsix/` | `measure.py`, the spectral measurement behind the chain bench |
