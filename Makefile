@@ -32,7 +32,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/core.py
 
 # the whole chain at typical: one run at 4 GHz, balanced, no mismatch
-chain: setup rtl
+chain: setup rtl layout
 	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt --samples 0 --at fin=4e9 --at bal_db=0 --at bal_deg=0
 
 # measurement tests, then sign-off
@@ -52,7 +52,7 @@ clean:
 	rm -rf $(BUILD)
 
 # the loop alone around a known optimum, outside sign-off
-loop: setup rtl
+loop: setup rtl layout
 	@mkdir -p $(BUILD)/dev
 	{ cat signoff/borsix.toml; printf '\n[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n'; } > $(BUILD)/dev/loop.toml
 	$(SIGNOFF) sim $(BUILD)/dev/loop.toml loop --corner tt
