@@ -17,8 +17,8 @@
 .subckt balun rf_in inp inn ct vss bal_db=0 bal_deg=0 lsec=13.4n c1w=46.4u c2w=6u rtl=2.92u
 .param lpri=1n kps=0.7 dkps=0.1 khalfp=0.4 khalfs=0.6 qind=15 fcal=4g
 .param lp_half={lpri/(2*(1+khalfp))} ls_half={lsec/(2*(1+khalfs))}
-.param skew_off=0.006856 skew_db=0.061861 skew_deg=-0.002309
-.param tilt_off=0.011124 tilt_db=0.189542 tilt_deg=0.142707
+.param skew_off=0.008725 skew_db=0.05493 skew_deg=-0.002483
+.param tilt_off=0.021267 tilt_db=0.21197 tilt_deg=0.10630
 .param skew={skew_off + skew_db*bal_db + skew_deg*bal_deg}
 .param tilt={tilt_off + tilt_db*bal_db + tilt_deg*bal_deg}
 .param ls_p={ls_half*(1+skew)**2} ls_n={ls_half*(1-skew)**2}

@@ -19,14 +19,18 @@ rldn cn en {qind*6.2832*fcal*ldc}
 * The secondaries copy the voltage across cint to the quad's bases. Tapping the collector
 * instead adds the quad's own emitter swing, which is in phase with the current and
 * pulls the crossings most of the way back to the current's.
-* lsec resonates with the quad's base load just under 3f0 and is trimmed so that the crossings
-* land within a degree at typical. That trim moves with the base load, so fast_cold
-* (more current, less capacitance) ends about 3.5 degrees off.
+* lsec resonates with the quad's base load just under 3f0.
 * The port list has no ground, so the secondaries return to node 0.
-lsp bp 0 {lsec}
-rlsp bp 0 {qind*6.2832*fcal*lsec}
-lsn bn 0 {lsec}
-rlsn bn 0 {qind*6.2832*fcal*lsec}
+lsp sp 0 {lsec}
+rlsp sp 0 {qind*6.2832*fcal*lsec}
+lsn sn 0 {lsec}
+rlsn sn 0 {qind*6.2832*fcal*lsec}
 kp ldp lsp {kc}
 kn ldn lsn {kc}
+
+* steering delay
+* The steering-pair current has sharp edges, so the bases switched about 13 degrees
+* early. A series poly resistor into the quad's base load puts them back.
+xrstp sp bp 0 rppd w=4u l=1.8u
+xrstn sn bn 0 rppd w=4u l=1.8u
 .ends quadrature
