@@ -2,38 +2,35 @@
 
 .subckt cascode_out inp inn outp outn vdd vss
 
-* input coupling
-xcinp inp b7 cap_cmim w=16u l=16u       $ 0.4 pF, 17 ohm at 24 GHz against the base
+* input coupling and loading
+xcinp inp b7 cap_cmim w=16u l=16u
 xcinn inn b8 cap_cmim w=16u l=16u
+xrin b7 b8 vss rppd w=1u l=2u             $ 590 ohm, holds the interstage's loaded Q near 3.8
 
-* base bias from a mirror reference
-xrref vdd vbb vss rppd w=2u l=11.7u     $ about 1 mA into the reference
-* The reference's base resistor is eight times the base feeds, so its Vbe drops by the same base-current
-* term as Q7 and Q8 and the mirror ratio holds as beta moves over temperature.
-xqbias vbb bref eref vss npn13G2 Nx=1    $ mirror reference, 1:8 against Q7 at equal density
-xrbref vbb bref vss rppd w=1u l=33.9u    $ 8.9 kohm, eight base feeds
-xreref eref vss vss rsil w=1.25u l=1u   $ eight times the degeneration, same length
-xcvbb vbb vss cap_cmim w=25u l=25u      $ ac ground for the bias resistors
-xrb7 vbb b7 vss rppd w=1u l=4u          $ 1 kohm, light load on the input at 24 GHz
-xrb8 vbb b8 vss rppd w=1u l=4u
+* bias stack
+* One branch of about 1 mA sets the mirror and the cascode bases. Q7's current follows the reference
+* current, and the cascode bases sit about 360 ohm from ac ground at dc.
+xrtop vdd vcas vss rppd w=2u l=3.74u
+xccas vcas vss cap_cmim w=25u l=25u
+xrmid vcas vbb vss rppd w=2u l=8.2u
+xcvbb vbb vss cap_cmim w=25u l=25u
+xqref vbb bref eref vss npn13G2 Nx=1
+xreref eref vss vss rppd w=4.3u l=1u
+xrbref vbb bref vss rppd w=1u l=36u       $ ten base feeds, so the mirror keeps its ratio as beta moves
+xrb7 vbb b7 vss rppd w=1u l=3.6u
+xrb8 vbb b8 vss rppd w=1u l=3.6u
 
-* transconductors
-xq7 c7 b7 e7 vss npn13G2 Nx=8           $ 8.5 mA, about 1 mA per emitter near peak fT
+* transconductors, 1.3 mA per emitter at typical
+xq7 c7 b7 e7 vss npn13G2 Nx=8
 xq8 c8 b8 e8 vss npn13G2 Nx=8
-xre7 e7 vss vss rsil w=10u l=1u         $ 1.6 ohm degeneration, gain first at 24 GHz
-xre8 e8 vss vss rsil w=10u l=1u
+xre7 e7 vss vss rppd w=75u l=1u
+xre8 e8 vss vss rppd w=75u l=1u
 
 * cascode devices
-xq9 outp vcas c7 vss npn13G2 Nx=6       $ 1.4 mA per emitter, smaller than Q7 to keep the tank capacitance down
+xq9 outp vcas c7 vss npn13G2 Nx=6
 xq10 outn vcas c8 vss npn13G2 Nx=6
 
-* cascode base divider
-* vcas sits near 0.88 vdd so that Q7 and Q9 share the supply about equally.
-xrcas1 vdd vcas vss rppd w=1u l=4.6u    $ 1.2 kohm
-xrcas2 vcas vss vss rppd w=1u l=33u     $ 8.6 kohm
-xccas vcas vss cap_cmim w=25u l=25u     $ ac ground for the cascode bases
-
-* wire loads, 0.2 fF/um on Metal3 over the estimated route lengths
+* wire loads
 cwinp inp vss 5f
 cwinn inn vss 5f
 cwb7 b7 vss 3f

@@ -50,6 +50,109 @@ Output stage, balun and detector
 
 **The detector's bleed was in triode.** At vdet 0.11 V the bleed NMOS gave 0.23 mA instead of 0.5 mA and left 1.45 V across the followers. A low-overdrive mirror and a resized collector divider give 1.18 to 1.23 V.
 
+**The second cascode.** The first cascode sat 0.4 dB under its square-wave limit at its output level, which flattened the maximum the detector sees. The second carries about 10 mA a side from one bias branch and is judged by the ``cascode`` bench: interstage, cascode, output tank, 100 ohm load and the detector, driven by a current into the interstage that stands for the quad's collectors (6f0 plus 2f0, 4f0 and 8f0 at the ladder's levels of +14, -4 and -9 dBc). The nominal drive is 0.52 mA of 6f0 per collector. The bench matches the core bench's h6 of -9.2 dBV (tt) at 0.73 mA with the first cut's interstage and cascode, and the new pair gives 3 dB less. Schematic figures from ``signoff sim signoff/borsix.toml cascode --corner CORNER --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current per side (mA)
+     - bias (mA)
+     - 6f0 at the load (dBm)
+     - compression (dB)
+     - compression 3 dB above (dB)
+     - 22 and 26 GHz loss (dB)
+     - peak Vce (V)
+     - mean Vce (V)
+     - worst harmonic at the load (dBc)
+   * - tt
+     - 10.5
+     - 0.99
+     - +2.4
+     - 0.25
+     - 0.56
+     - 2.67
+     - 1.67
+     - 1.04 to 1.40
+     - 21.1 (8f0)
+   * - slow_cold
+     - 8.5
+     - 0.81
+     - +0.8
+     - 0.29
+     - 0.66
+     - 3.47
+     - 1.62
+     - 0.92 to 1.40
+     - 22.2 (8f0)
+   * - slow_hot
+     - 7.8
+     - 0.87
+     - -1.3
+     - 0.26
+     - 0.57
+     - 3.48
+     - 1.52
+     - 0.98 to 1.34
+     - 21.8 (8f0)
+   * - fast_cold
+     - 14.1
+     - 1.14
+     - +4.9
+     - 0.24
+     - 0.54
+     - 3.44
+     - 1.83
+     - 1.09 to 1.45
+     - 18.8 (8f0)
+
+The harmonics in the last column follow from the ladder's drive levels, not from a real quad. One run of the bench takes about 9 CPU seconds at tt, most of it reading the models.
+
+**The mirror's Vbe offset doubled the reference's spread.** A separate 0.55 mA reference on an Nx=1 device mirrored into Q7 at 1.7 mA per emitter left about 60 mV between the two Vbe, so Q7's current moved 1.75 times as much as the reference current, which follows the supply and the rppd corner. It spread from 7.4 mA (slow_hot) to 14.0 mA (fast_cold) around 10.2 mA. One branch of about 1 mA now feeds the mirror and the cascode bases, and Q7 went to Nx=8 at 1.3 mA per emitter, which cuts the offset to about 20 mV. The spread is 7.8 to 14.1 mA. At the typical process and supply Q7's current holds within 3% from -40 to 85 C (10.9, 10.5 and 10.2 mA, operating point). What remains is the reference current itself, about plus and minus 20% over supply and rppd. The same branch holds the cascode bases about 360 ohm from ac ground at dc, against 1 kohm in the first cut.
+
+**2f0 at the cascode's bases cost 0.2 dB of compression.** With the interstage loose enough for the band edges, 2f0 reached the bases only about 7 dB under 6f0 and added to the collector current's swing. At tt the bench gave 0.52 dB of compression at +2.0 dBm, and 0.31 dB with 2f0 left out of the drive. A series trap at 8 GHz across the interstage took it to 0.25 dB.
+
+**The tanks move 4% with the MIM corner.** The output tank is tuned almost wholly by cap_cmim, so it sits about 4% low at the slow corners and high at fast_cold. With the interstage at a loaded Q of 4.5 and the output tank at 2.75, the loss at 22 or 26 GHz reached 4.3 to 4.4 dB at the slow corners against 2.9 dB at tt. The interstage is now loaded by a 590 ohm resistor across the cascode's bases, which carries no dc, and the output tank's inductor went from 200 to 250 pH, for a loaded Q near 2.3. Both are centred a little under 24 GHz at tt, which balances the slow corners against fast_cold at 3.44 to 3.48 dB. That margin is thin.
+
+**A loose interstage let 4f0 through.** With only the 2f0 trap, the interstage took about 10 dB off 4f0. At the ladder's drive levels 4f0 reached the load at 18.3 dBc at slow_hot. With the first cut's pair and quad in the core bench (tt, load harmonics printed by a copy of the deck), h4 was -10.4 dBc at the cascode input and -17.8 dBc at the load, because that quad leaves 4f0 near the level of 6f0 rather than at the ladder's -4 dBc. A 16 GHz trap beside the 8 GHz one now carries most of the tank's inductance at 24 GHz, and the centre-tapped feed is close to a choke (6 nH differential). A linear model of the interstage found this arrangement, which gives the same loaded Q with about 10 dB more 4f0 rejection for about 0.1 dB more loss at the band edges in the bench. f0 and 3f0 rise by 10 to 13 dB at the interstage, which the quad's -25 dBc and the output tank absorb.
+
+**A loose choke let the quad's collectors swing in common mode.** The first choke (2.14 nH halves, coupling 0.4) left 1.3 nH of common-mode inductance on each collector. The pair's full-wave current then swung the quad's collectors at 2f0, and the core bench's quarter-period error went from 0.6 to 15 degrees (tt). The halves are now coupled at 0.8, which keeps 6 nH differential and leaves 0.33 nH common mode, about as much as the first cut had. Note that the cascode bench drives the interstage differentially only, so it cannot see this, and the core bench must be run after every change of the interstage.
+
+**8f0 misses at fast_cold.** At the ladder's -9 dBc, 8f0 reaches the load at 18.8 dBc at fast_cold, where both tanks sit high, against 20 dBc. A 32 GHz trap would cost band-edge loss that the slow corners no longer have. The first cut's quad leaves 8f0 far lower (core bench at tt with extra prints of the load harmonics: -26.5 dBc), so this waits for the new quad's figure.
+
+**The loose interstage costs the core rows at the slow corners.** The first cut's interstage had a loaded Q near 12 and lost about 7 dB at 22 GHz with the new cascode. The new one gives up some of its rejection for the band edges. In the core bench, with the first cut's pair held at its fixed bias, the harmonics at the cascode input compare as follows (dBc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - interstage
+     - 2f0
+     - 4f0
+     - 8f0
+   * - tt
+     - new
+     - -9.7
+     - -21.4
+     - -23.6
+   * - slow_cold
+     - new
+     - -10.0
+     - -11.1
+     - -16.3
+   * - slow_hot
+     - new
+     - -4.5
+     - -10.4
+     - -17.0
+   * - slow_hot
+     - first cut (with its own cascode and tank)
+     - -8.9
+     - -15.4
+     - -22.6
+
+At slow_hot that pair gives only -20 dBV of 6f0 at the cascode input, so every ratio there is large. A stronger 2f0 trap (2 nH) takes 4 dB more off 2f0 but raises the interstage's loaded Q to 4.2, which the band edges at the slow corners cannot afford. This stays open until the new pair's bias follows the corner.
+
 Bias loop
 ---------
 

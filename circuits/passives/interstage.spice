@@ -1,22 +1,27 @@
-* interstage: 24 GHz tank between the quad and the cascode
-.subckt interstage outp outn vdd lhalf=0.28n kct=0.4 ctw=6.5u ltrap2=2n ctrap2w=11.5u ltrap4=3n ctrap4w=4.7u qind=10 fres=24g
+* Interstage tank at 6f0 between the quad and the cascode, lumped model
 
-* centre-tapped inductor, wound so that the differential mode sees 2 lhalf (1 + kct)
-* each half carries its Q 10 loss at 24 GHz as a series resistance
+.subckt interstage outp outn vdd lhalf=1.67n kct=0.8 ctw=2.65u ltrap2=3n ctrap2w=9.2u ltrap4=4.5n ctrap4w=3.8u
++ qind=10 fres=24g
+
+* centre-tapped feed, 2 lhalf (1 + kct) differential, Q 10 at 24 GHz as a series loss
+* The halves are coupled tightly so that the common mode sees only lhalf (1 - kct), about 0.33 nH.
+* A looser feed lets the pair's full-wave current swing the quad's collectors at 2f0, which pulls
+* the quad's switching off its quarter period.
 lhp vdd np {lhalf}
 rhp np outp {6.2832*fres*lhalf/qind}
 lhn nn vdd {lhalf}
 rhn nn outn {6.2832*fres*lhalf/qind}
 kc lhp lhn {kct}
 
-* tuning capacitor
+* tuning
 xct outp outn cap_cmim w={ctw} l={ctw}
 
 * 2f0 and 4f0 traps
-* The quad leaves 2f0 far above 6f0, and the cascode's input loads the tank to a Q near 6,
-* so series traps at 8 and 16 GHz across the tank take 2f0 and 4f0 down by another 14 and
-* 8 dB. Each trap's loss is Q 10 at its own frequency. Their inductive reactance at 24 GHz
-* is absorbed in the tuning capacitor, at a cost of about 2 dB of 6f0.
+* The quad leaves 2f0 far above 6f0 and 4f0 close to it, and a tank loose enough for the band
+* edges rejects neither well, so series traps at 8 and 16 GHz (Q 10 at their own frequency)
+* short them across the tank. Above their resonance both are inductive, and they set most of the
+* tank's inductance at 24 GHz, so the feed is nearly a choke. 2f0 at the cascode's bases would
+* also eat its headroom.
 ltr2 outp ta1 {ltrap2}
 rtr2 ta1 ta2 {6.2832*fres/3*ltrap2/qind}
 xctr2 ta2 outn cap_cmim w={ctrap2w} l={ctrap2w}

@@ -1,13 +1,13 @@
 * Output tank at 6f0, lumped model
 
 * The tank resonates at 24 GHz with its real load across it: the cascode's collectors, the
-* detector's inputs, the wire loads and the 100 ohm differential load, which alone sets a loaded Q
-* near 3. The centre tap feeds the collectors from vdd.
+* detector's inputs, the wire loads and the 100 ohm differential load, which sets a loaded Q
+* near 2.5. The centre tap feeds the collectors from vdd.
 
 .subckt tank outp outn vdd
-.param lhalf=66p khalf=0.5 qind=10 fres=24g
+.param lhalf=82p khalf=0.5 qind=10 fres=24g
 
-* centre-tapped spiral, 200 pH differential, 30 ohm at 24 GHz
+* centre-tapped spiral, 225 pH differential, 34 ohm at 24 GHz
 lt1 outp t1 {lhalf}
 rt1 t1 vdd {6.2832*fres*lhalf/qind}
 lt2 vdd t2 {lhalf}
@@ -15,5 +15,5 @@ rt2 t2 outn {6.2832*fres*lhalf/qind}
 kt lt1 lt2 {khalf}
 
 * tuning
-xct outp outn cap_cmim w=11.8u l=11.8u      $ 210 fF, centres the response at 24 GHz at typical
+xct outp outn cap_cmim w=10.55u l=10.55u      $ 175 fF
 .ends tank

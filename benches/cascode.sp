@@ -1,0 +1,158 @@
+Output stage: interstage, cascode, output tank, 100 ohm load and detector at 6f0
+
+.include ../circuits/passives/interstage.spice
+.include ../circuits/passives/tank.spice
+
+* 6f0 current per quad collector, peak, and the quad's harmonics against it
+* The first cut's pair and quad reach h6 of -9.2 dBV at the cascode input in the core bench (tt),
+* which this bench matches at 0.73 mA with the first cut's interstage and cascode. The new pair
+* gives 3 dB less, so the nominal drive is 0.52 mA.
+.param amp=0.52m
+.param f0=4g
+.param h2=5.0 h4=0.63 h8=0.35
+.param iquad=4.2m
+
+vdd vdd 0 {vdd}
+vamp ampref 0 {amp}           $ read back as the nominal drive
+ramp ampref 0 1k
+
+* output stage supply, with the tank's share sensed apart from the bias
+vddc vddc 0 {vdd}
+vtank vddc vddt 0
+
+* Quad collectors: each sinks its share of the pair current plus the mixing
+* products, through its own collector capacitance and output resistance.
+bqp outp 0 i = {iquad} + {amp}*(sin(12*pi*{f0}*time) + {h2}*sin(4*pi*{f0}*time)
++ + {h4}*sin(8*pi*{f0}*time) + {h8}*sin(16*pi*{f0}*time)) * min(time/50p, 1)
+bqn outn 0 i = {iquad} - {amp}*(sin(12*pi*{f0}*time) + {h2}*sin(4*pi*{f0}*time)
++ + {h4}*sin(8*pi*{f0}*time) + {h8}*sin(16*pi*{f0}*time)) * min(time/50p, 1)
+iacq outn outp dc 0 ac 1
+rqp outp vdd 20k
+rqn outn vdd 20k
+cqp outp 0 12f
+cqn outn 0 12f
+
+xint outp outn vdd interstage
+xcas outp outn rfp rfn vddc 0 cascode_out
+xtank rfp rfn vddt tank
+rload rfp rfn 100
+xdet rfp rfn vdet vdd 0 peak_det
+
+* sampler switch and hold
+rsw vdet vsmp 1.2k
+csmp vsmp 0 200f
+
+.save v(ampref) v(outp) v(outn) v(rfp) v(rfn) v(vdet) i(vddc) i(vtank)
+.save v(xcas.c7) v(xcas.c8) v(xcas.e7) v(xcas.e8)
+
+.control
+set num_threads=1
+
+* bias
+op
+let nominal = v(ampref)
+set nominal = "$&nominal"
+let ibias_ma = -1000*(i(vddc) + i(vtank))
+let iside_ma = 500*i(vtank)
+let vce7_dc = v(xcas.c7) - v(xcas.e7)
+let vce9_dc = v(rfp) - v(xcas.c7)
+echo "iside_ma = $&iside_ma"
+echo "ibias_ma = $&ibias_ma"
+echo "vce7_op_v = $&vce7_dc"
+echo "vce9_op_v = $&vce9_dc"
+
+* band edges, small signal
+ac lin 3 22g 26g
+let zt = mag(v(rfp) - v(rfn))
+let band_22_db = db(zt[0]/zt[1])
+let band_26_db = db(zt[2]/zt[1])
+let band_loss_db = -vecmin(db(zt/zt[1]))
+let zt24_ohm = zt[1]
+echo "zt24_ohm = $&zt24_ohm"
+echo "band_22_db = $&band_22_db"
+echo "band_26_db = $&band_26_db"
+echo "band_loss_db = $&band_loss_db"
+
+* drive at a tenth, nominal and 3 dB above
+foreach scale 0.1 1 1.4125
+  let level = $nominal*$scale
+  set level = "$&level"
+  alterparam amp = $level
+  reset
+  tran 0.5p 3n 0 0.5p
+  linearize v(outp) v(outn) v(rfp) v(rfn) v(vdet) v(xcas.c7) v(xcas.c8) v(xcas.e7) v(xcas.e8) i(vtank)
+  let window = time ge 2.5n
+  let ph = 2*pi*4e9*time
+  let vi = v(outp) - v(outn)
+  let vo = v(rfp) - v(rfn)
+  let ci = 2*mean(vi*cos(6*ph)*window)/mean(window)
+  let si = 2*mean(vi*sin(6*ph)*window)/mean(window)
+  let co = 2*mean(vo*cos(6*ph)*window)/mean(window)
+  let so = 2*mean(vo*sin(6*ph)*window)/mean(window)
+  let pout = 10*log10((co^2 + so^2)/200/1e-3)
+  let vin6 = sqrt(ci^2 + si^2)
+  let gain = db(sqrt(co^2 + so^2)/$level)
+  echo "drive $scale: pout $&pout dBm, vin6 $&vin6 V, transimpedance $&gain dB ohm"
+  if $scale = 0.1
+    set gain_small = "$&gain"
+  end
+  if $scale = 1.4125
+    set gain_high = "$&gain"
+  end
+  if $scale = 1
+    set gain_nominal = "$&gain"
+    let h6_dbv = db(vin6)
+    let iside_drive = 500*mean(i(vtank)*window)/mean(window)
+    let vdet_nominal = mean(v(vdet)*window)/mean(window)
+
+    * device voltages
+    let vce7 = v(xcas.c7) - v(xcas.e7)
+    let vce8 = v(xcas.c8) - v(xcas.e8)
+    let vce9 = v(rfp) - v(xcas.c7)
+    let vce10 = v(rfn) - v(xcas.c8)
+    let vce_peak = max(max(vecmax(vce7*window), vecmax(vce8*window)), max(vecmax(vce9*window), vecmax(vce10*window)))
+    let m7 = mean(vce7*window)/mean(window)
+    let m8 = mean(vce8*window)/mean(window)
+    let m9 = mean(vce9*window)/mean(window)
+    let m10 = mean(vce10*window)/mean(window)
+    let vce_mean_min = min(min(m7, m8), min(m9, m10))
+    let vce_mean_max = max(max(m7, m8), max(m9, m10))
+
+    * harmonics at the load against 6f0
+    let rej = vector(9)
+    let rej_worst = 100
+    let n = 1
+    while n < 9
+      let cn = 2*mean(vo*cos(n*ph)*window)/mean(window)
+      let sn = 2*mean(vo*sin(n*ph)*window)/mean(window)
+      let rej[n] = 10*log10((co^2 + so^2)/(cn^2 + sn^2))
+      if n ne 6
+        let rej_worst = min(rej_worst, rej[n])
+      end
+      let n = n + 1
+    end
+    let rej2 = rej[2]
+    let rej4 = rej[4]
+    let rej8 = rej[8]
+
+    echo "pout_nominal_dbm = $&pout"
+    echo "h6_in_dbv = $&h6_dbv"
+    echo "iside_drive_ma = $&iside_drive"
+    echo "vce_peak_max_v = $&vce_peak"
+    echo "vce_mean_min_v = $&vce_mean_min"
+    echo "vce_mean_max_v = $&vce_mean_max"
+    echo "vdet_v = $&vdet_nominal"
+    echo "rej_2f0_dbc = $&rej2"
+    echo "rej_4f0_dbc = $&rej4"
+    echo "rej_8f0_dbc = $&rej8"
+    echo "rej_worst_dbc = $&rej_worst"
+  end
+end
+
+let compression_db = $gain_small - $gain_nominal
+let compression_3db_db = $gain_small - $gain_high
+echo "gain_small_dbohm = $gain_small"
+echo "compression_db = $&compression_db"
+echo "compression_3db_db = $&compression_3db_db"
+.endc
+.end
