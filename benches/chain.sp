@@ -33,7 +33,8 @@ rload rf_out_p rf_out_n 100
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(vddl) i(vvdd) i(vvddl)
 .save v(xdut.inp) v(xdut.inn) v(xdut.cp) v(xdut.cn) v(xdut.xpair.ep) v(xdut.xpair.en)
 .save v(xdut.xquad.qbp) v(xdut.xquad.qbn) v(xdut.ep) v(xdut.en) v(xdut.qoutp) v(xdut.qoutn)
-.save v(xdut.vbias) v(xdut.vdet) v(xdut.vref)
+.save v(xdut.vbias) v(xdut.vdet) v(xdut.vref) v(xdut.xdetector.vcf)
+.save v(xdut.xoutput.c7) v(xdut.xoutput.c8) v(xdut.xoutput.e7) v(xdut.xoutput.e8) v(xdut.xoutput.b7) v(xdut.xoutput.b8) v(xdut.xoutput.vcas)
 .save @q.xdut.xpair.xq1a.qnpn13g2[ic] @q.xdut.xpair.xq1b.qnpn13g2[ic] @q.xdut.xpair.xq1ca.qnpn13g2[ic] @q.xdut.xpair.xq1cb.qnpn13g2[ic]
 .save @q.xdut.xpair.xq2a.qnpn13g2[ic] @q.xdut.xpair.xq2b.qnpn13g2[ic] @q.xdut.xpair.xq2ca.qnpn13g2[ic] @q.xdut.xpair.xq2cb.qnpn13g2[ic]
 

@@ -171,22 +171,30 @@ def spur_level(time, values, f0, start, periods, highest=10):
 
 
 def device_voltages(record, f0, start, periods):
-    """Smallest mean Vce, largest instantaneous Vce and largest forward Vbc of the pair and quad."""
+    """Smallest mean Vce of the pair, quad and output stage, and the largest instantaneous
+    Vce and forward Vbc of every npn13G2 in the signal path and the detector."""
     time = vector(record, "time")
     keep = (time >= start) & (time <= start + periods / f0)
 
     def node(name):
         return vector(record, f"v(xdut.{name})")[keep]
 
-    # in a Gilbert quad every collector meets both emitter nodes and both bases
-    collector_emitter = [(f"c{c}", f"xpair.e{e}") for c in "pn" for e in "pn"]
-    collector_emitter += [(f"qout{c}", f"e{e}") for c in "pn" for e in "pn"]
+    # in a Gilbert quad every collector meets both emitter nodes and both bases;
+    # the pair's catch devices cross their collectors to the other side
+    held = [(f"c{c}", f"xpair.e{e}") for c in "pn" for e in "pn"]
+    held += [(f"qout{c}", f"e{e}") for c in "pn" for e in "pn"]
+    held += [("xoutput.c7", "xoutput.e7"), ("xoutput.c8", "xoutput.e8"),
+             ("rf_out_p", "xoutput.c7"), ("rf_out_n", "xoutput.c8")]
+    followers = [("xdetector.vcf", "vdet")]
     base_collector = [("inp", "cp"), ("inn", "cn"), ("vref", "cp"), ("vref", "cn")]
     base_collector += [(f"xquad.qb{b}", f"qout{c}") for b in "pn" for c in "pn"]
+    base_collector += [("xoutput.b7", "xoutput.c7"), ("xoutput.b8", "xoutput.c8"),
+                       ("xoutput.vcas", "rf_out_p"), ("xoutput.vcas", "rf_out_n")]
 
-    vce = [node(c) - node(e) for c, e in collector_emitter]
+    vce = [node(c) - node(e) for c, e in held]
+    vce_all = vce + [node(c) - node(e) for c, e in followers]
     vbc = [node(b) - node(c) for b, c in base_collector]
-    return min(np.mean(v) for v in vce), max(np.max(v) for v in vce), max(np.max(v) for v in vbc)
+    return min(np.mean(v) for v in vce), max(np.max(v) for v in vce_all), max(np.max(v) for v in vbc)
 
 
 def chain(folder):
@@ -226,7 +234,7 @@ def chain(folder):
     vce_min, vce_peak, vbc = device_voltages(record, f0, after, periods)
 
     # mean collector current of every unit of the pair, signal and catch
-    units = [f"@q.xdut.xpair.xq{side}{kind}{unit}.qnpn13g2[ic]" for side in "12" for kind in ("", "c") for unit in "ab"]
+    units = [f"i(@q.xdut.xpair.xq{side}{kind}{unit}.qnpn13g2[ic])" for side in "12" for kind in ("", "c") for unit in "ab"]
     unit_ma = [1e3 * np.sum(vector(record, name)[keep] * weights) / np.sum(weights) for name in units]
 
     figures = {

@@ -5,7 +5,7 @@
 * input coupling and loading
 xcinp inp b7 cap_cmim w=16u l=16u
 xcinn inn b8 cap_cmim w=16u l=16u
-xrin b7 b8 vss rppd w=1u l=2u             $ 590 ohm, holds the interstage's loaded Q near 3.8
+xrin b7 b8 vss rppd w=1u l=3.4u           $ 1 kohm, holds the interstage's loaded Q under 5
 
 * bias stack
 * One branch of about 1 mA sets the mirror and the cascode bases. Q7's current follows the reference

@@ -2,6 +2,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from borsix import measure
@@ -82,3 +83,52 @@ def test_window_outside_the_record_fails():
     record = measure.read_raw(CASES / "harmonics.rec")
     with pytest.raises(measure.RecordError, match="outside"):
         measure.harmonics(record["time"], differential(record), F0, 5e-9, 16)
+
+
+# code sweep
+
+@pytest.mark.parametrize("levels, found", [
+    ([0.0, 1.0, 2.0, 1.5, 0.5], [2]),
+    ([0.5, 1.5, 2.0, 1.0, 0.0], [2]),
+    ([3.0, 2.0, 1.0, 2.5], [0, 3]),
+    ([1.0, 2.0, 2.0, 2.0, 1.0], [1]),
+    ([2.0, 1.0, 1.5, 1.0, 2.5], [0, 2, 4]),
+])
+def test_maxima_counts_ends_and_plateaus_once(levels, found):
+    assert measure.maxima(levels) == found
+
+
+def test_maxima_of_one_point_fails():
+    with pytest.raises(measure.RecordError):
+        measure.maxima([1.0])
+
+
+def steering_pair(delay_periods):
+    time = np.linspace(0, 16 / F0, 16 * 400 + 1)
+    current = np.tanh(20 * np.sin(2 * math.pi * F0 * time))
+    steering = np.tanh(20 * np.sin(2 * math.pi * F0 * (time - delay_periods / F0)))
+    return time, current, steering
+
+
+@pytest.mark.parametrize("error_deg", [-10.0, 0.0, 4.0])
+def test_quarter_error_of_known_delays(error_deg):
+    time, current, steering = steering_pair(0.25 + error_deg / 360)
+    measured = measure.quarter_error(time, current, steering, F0, 2 / F0, 14 / F0)
+    assert measured == pytest.approx(error_deg, abs=0.2)
+
+
+def test_quarter_error_needs_crossings():
+    time, current, _ = steering_pair(0.25)
+    with pytest.raises(measure.RecordError, match="crossings"):
+        measure.quarter_error(time, current, np.ones_like(time), F0, 2 / F0, 14 / F0)
+
+
+def test_spur_level_of_a_known_tone():
+    # 6f0 at 0.3 V and a 10 GHz tone 40 dB under it, on uneven steps
+    steps = 1e-12 + 0.5e-12 * np.abs(np.sin(np.arange(9000) * 0.7))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    wave = 0.3 * np.cos(2 * math.pi * 6 * F0 * time) + 0.1 * np.cos(2 * math.pi * 2 * F0 * time)
+    tone = 0.003 * np.cos(2 * math.pi * 10e9 * time)
+    clean = measure.spur_level(time, wave, F0, 0.5e-9, 16)
+    assert clean < -80
+    assert measure.spur_level(time, wave + tone, F0, 0.5e-9, 16) == pytest.approx(-40.0, abs=0.5)

@@ -1,5 +1,5 @@
 * quadrature: quad drive network, lumped model at 4 GHz
-.subckt quadrature cp cn ep en bp bn cint=34u ldc=8.2n lsec=7.4n kc=0.8 qind=10 fcal=4g
+.subckt quadrature cp cn ep en bp bn cint=34u ldc=8.2n lsec=12n kc=0.8 qind=10 fcal=4g
 
 * integrating tail element
 * The pair's collector current is forced through cint (1.7 pF), so the voltage across it
@@ -19,7 +19,8 @@ rldn cn en {qind*6.2832*fcal*ldc}
 * The secondaries copy the voltage across cint to the quad's bases. Tapping the collector
 * instead adds the quad's own emitter swing, which is in phase with the current and
 * pulls the crossings most of the way back to the current's.
-* lsec resonates with the quad's base load just under 3f0.
+* lsec steps the steering up about 1.2 times, so the quad still switches fully at
+* slow_hot, where the pair's current and the devices' speed are lowest.
 * The port list has no ground, so the secondaries return to node 0.
 lsp sp 0 {lsec}
 rlsp sp 0 {qind*6.2832*fcal*lsec}
@@ -31,6 +32,6 @@ kn ldn lsn {kc}
 * steering delay
 * The steering-pair current has sharp edges, so the bases switched about 13 degrees
 * early. A series poly resistor into the quad's base load puts them back.
-xrstp sp bp 0 rppd w=4u l=1.8u
-xrstn sn bn 0 rppd w=4u l=1.8u
+xrstp sp bp 0 rppd w=4u l=1.3u
+xrstn sn bn 0 rppd w=4u l=1.3u
 .ends quadrature
