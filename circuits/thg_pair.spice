@@ -28,16 +28,4 @@ xqd2 inn inn inp vss npn13G2 Nx=1
 * base bias
 xrb vbias ct vss rppd w=1u l=2u
 xcct ct vss cap_cmim w=20u l=20u
-
-* wire loads, 0.2 fF/um Metal3 over 10 to 30 um routes
-cw_inp inp vss 4f
-cw_inn inn vss 4f
-cw_cp cp vss 6f
-cw_cn cn vss 6f
-cw_ep ep vss 3f
-cw_en en vss 3f
-cw_ct ct vss 2f
-cw_vbias vbias vss 2f
-cw_vref vref vss 3f
-cw_vlim vlim vss 3f
 .ends thg_pair

@@ -144,6 +144,15 @@ def resistor(drawing, x, y, width, length):
     return bottom, top
 
 
+def rsil(drawing, x, y, width, length):
+    """rsil strip with its body upwards from (x, y); returns the Metal1 heads, bottom first."""
+    cell = drawing.pcell("rsil", w=f"{width}u", l=f"{length}u")
+    drawing.place(cell, x, y)
+    bottom = (x + 0.02, y - 0.33, x + width - 0.02, y - 0.07)
+    top = (x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 0.33)
+    return bottom, top
+
+
 def mim(drawing, x, y, width, length):
     """cap_cmim with its MIM from (x, y); the plates are TopMetal1 (top) and Metal5 (bottom)."""
     drawing.place(drawing.pcell("cmim", w=f"{width}u", l=f"{length}u"), x, y)
@@ -252,7 +261,199 @@ def quad():
     return drawing
 
 
-CELLS = {"quad": quad}
+# third-harmonic pair
+
+def nmos(drawing, centre, y, width, length, fingers):
+    """sg13_lv_nmos PCell centred on a given x, its fingers joined: drain bus on top, source bus and gate bar below."""
+    cell = drawing.pcell("nmos", w=f"{width}u", l=f"{length}u", ng=fingers)
+    x = grid(centre - cell.dbbox().width() / 2)
+    drawing.place(cell, x, y)
+    finger = width / fingers
+    pitch = grid(cell.dbbox().width() - 0.3) / fingers
+    right = x + fingers * pitch + 0.3
+    drain = (y + finger + 0.4, y + finger + 1.4)
+    source = (y - 2.3, y - 1.3)
+    gate = (y - 0.73, y - 0.47)
+
+    # gate fingers joined below the active area
+    drawing.box((5, 0), x + 0.34, y - 0.75, right - 0.34, y - 0.18)
+    for index in range(fingers):
+        middle = x + 0.59 + index * pitch
+        drawing.box((6, 0), middle - 0.08, y - 0.68, middle + 0.08, y - 0.52)
+    drawing.metal(M1, x + 0.34, gate[0], right - 0.34, gate[1])
+
+    # even stripes are sources, odd ones drains
+    # Each Metal2 finger covers only its own half of the stripe, because full-length fingers side by side
+    # put 27 fF between the pair's emitter node and its source node.
+    half = y + finger / 2
+    for index in range(fingers + 1):
+        middle = x + 0.15 + index * pitch
+        if index % 2:
+            low, high = half + 0.2, y + finger
+            drawing.metal(M2, middle - 0.15, low, middle + 0.15, drain[1])
+        else:
+            low, high = y, half - 0.2
+            drawing.metal(M2, middle - 0.15, source[0], middle + 0.15, high)
+        drawing.metal(M1, middle - 0.15, low, middle + 0.15, high)
+        drawing.vias(M1, middle - 0.15, low, middle + 0.15, high)
+    drawing.metal(M2, x, drain[0], right, drain[1])
+    drawing.metal(M2, x, source[0], right, source[1])
+    return drain, source, gate, (x + 0.34, right - 0.34)
+
+
+def thg_pair():
+    drawing = Drawing("thg_pair")
+
+    # sizes as in circuits/thg_pair.spice: sources, degeneration, R_B, centre-tap capacitor
+    source_width, source_length, source_fingers = 200, 0.5, 20
+    degeneration_width, degeneration_length = 4, 2
+    base_width, base_length = 1, 2
+    tap_cap = 20
+
+    # units: dummy, side p ABBA, clamp diodes, side n ABBA, dummy
+    # Each side's signal and catch units share a centroid, and side n mirrors side p with cp and cn swapped.
+    signal = {"p": ("cp", "inp", "ep"), "n": ("cn", "inn", "en")}
+    catch = {"p": ("cn", "vref", "ep"), "n": ("cp", "vref", "en")}
+    units = ["dummy"] + [signal["p"], catch["p"], catch["p"], signal["p"]] + ["clamp_p", "clamp_n"]
+    units += [signal["n"], catch["n"], catch["n"], signal["n"]] + ["dummy"]
+    centres = hbt_row(drawing, 0, 0, len(units))
+
+    # heights: Metal3 tracks 1.5 um apart, collectors above the row and bases below, then sources,
+    # degeneration and the vss bus
+    inner, outer = (1.8, 2.6), (4.1, 4.9)
+    signal_track, vref_track = (-2.6, -1.8), (-4.9, -4.1)
+    finger = source_width / source_fingers
+    source_y = vref_track[0] - 1.5 - 1.4 - finger
+    strip_y = source_y - 2.3 - 0.63 - degeneration_length
+    vss_bus = (strip_y - 2.53, strip_y - 1.53)
+    emitter = bar(0, EMITTER_PAD, False)
+
+    # signal and catch units
+    # Each collector takes the inner track on one side and the outer on the other, and they cross at the middle.
+    collector_track = {("p", "cp"): inner, ("p", "cn"): outer, ("n", "cn"): inner, ("n", "cp"): outer}
+    rails = {"ep": [], "en": []}
+    spans = {}
+    for x, unit in zip(centres, units):
+        if not isinstance(unit, tuple):
+            continue
+        collector, base, node = unit
+        side = "p" if x < 0 else "n"
+        strap(drawing, x - 0.875, x + 0.875, bar(0, COLLECTOR_BAR, False), collector_track[(side, collector)])
+        strap(drawing, x - 0.3, x + 0.3, bar(0, BASE_BAR, False), vref_track if base == "vref" else signal_track)
+        rails[node].append(x)
+        spans.setdefault((side, collector), []).extend((x - 0.875, x + 0.875))
+        spans.setdefault(base, []).extend((x - 0.3, x + 0.3))
+
+    # collector tracks, crossing at the middle: cp on Metal3, cn through Metal4
+    drawing.metal(M3, min(spans[("p", "cp")]), inner[0], 0.4, inner[1])
+    drawing.metal(M3, -0.4, inner[0], 0.4, outer[1])
+    drawing.metal(M3, -0.4, outer[0], max(spans[("n", "cp")]), outer[1])
+    drawing.metal(M3, min(spans[("p", "cn")]), outer[0], -1.0, outer[1])
+    drawing.metal(M3, 1.0, inner[0], max(spans[("n", "cn")]), inner[1])
+    drawing.metal(M4, -1.8, outer[0], 1.8, outer[1])
+    drawing.metal(M4, 1.0, inner[0], 1.8, outer[1])
+    drawing.vias(M3, -1.8, outer[0], -1.0, outer[1])
+    drawing.vias(M3, 1.0, inner[0], 1.8, inner[1])
+    drawing.label(M3, "cp", centres[1], sum(inner) / 2)
+    drawing.label(M3, "cn", centres[-2], sum(inner) / 2)
+
+    # base tracks: inp and inn meet at the middle, vref runs across
+    drawing.metal(M3, min(spans["inp"]), signal_track[0], -0.3, signal_track[1])
+    drawing.metal(M3, 0.3, signal_track[0], max(spans["inn"]), signal_track[1])
+    drawing.metal(M3, min(spans["vref"]), vref_track[0], max(spans["vref"]), vref_track[1])
+    drawing.label(M3, "inp", centres[1], sum(signal_track) / 2)
+    drawing.label(M3, "inn", centres[-2], sum(signal_track) / 2)
+    drawing.label(M3, "vref", 0, sum(vref_track) / 2)
+
+    # clamp diodes: collector tied to the base by a Metal3 post on the inner side, emitter taken
+    # across to the other diode's post on Metal4, in a lane of its own
+    posts = {"clamp_p": centres[units.index("clamp_p")] + 0.65, "clamp_n": centres[units.index("clamp_n")] - 0.65}
+    lanes = {"clamp_p": (-0.7, -0.25), "clamp_n": (0.2, 0.65)}
+    for name, post in posts.items():
+        x = centres[units.index(name)]
+        other = posts["clamp_n" if name == "clamp_p" else "clamp_p"]
+        collector = bar(0, COLLECTOR_BAR, False)
+        drawing.vias(M1, x - 0.875, collector[0] + 0.02, x + 0.875, collector[1] - 0.02)
+        drawing.metal(M2, x - 0.875, 0.98, x + 0.875, 1.45)
+        drawing.metal(M3, post - 0.2, signal_track[0], post + 0.2, 1.45)
+        drawing.vias(M2, post - 0.2, 0.98, post + 0.2, 1.45)
+        strap(drawing, x - 0.3, x + 0.3, bar(0, BASE_BAR, False), signal_track)
+
+        lane = lanes[name]
+        inward = 1 if post > x else -1
+        near, far = sorted((2 * x - post - inward * 0.2, 2 * x - post + inward * 0.45))
+        drawing.stack(M2, M4, near, lane[0], far, lane[1])
+        drawing.metal(M4, min(near, other - 0.2), lane[0], max(far, other + 0.2), lane[1])
+        drawing.vias(M3, other - 0.2, lane[0], other + 0.2, lane[1])
+
+    # emitter rails on Metal2, each taken down to its source by three Metal4 risers between the units
+    drain_top = source_y + finger + 1.4
+    for name, xs in rails.items():
+        drawing.metal(M2, min(xs) - 0.925, emitter[0], max(xs) + 0.925, emitter[1])
+        drawing.label(M2, name, xs[0], 0)
+        for gap in [(a + b) / 2 for a, b in zip(xs[:-1], xs[1:])]:
+            drawing.stack(M2, M4, gap - 0.8, emitter[0], gap + 0.8, emitter[1])
+            drawing.metal(M4, gap - 0.8, drain_top - 1.0, gap + 0.8, emitter[1])
+            drawing.stack(M2, M4, gap - 0.8, drain_top - 1.0, gap + 0.8, drain_top)
+
+    # sources under their own rails, each with a one-finger dummy at its outer end
+    gates = []
+    for name, xs in rails.items():
+        centre = sum(xs) / len(xs)
+        outward = -1 if centre < 0 else 1
+        drain, source, gate, span = nmos(drawing, centre, source_y, source_width, source_length, source_fingers)
+        gates.append(span)
+
+        dummy_centre = (span[0] - 0.34 if outward < 0 else span[1] + 0.34) + outward * (0.4 + 0.59)
+        _, _, dummy_gate, dummy_span = nmos(drawing, dummy_centre, source_y, finger, source_length, 1)
+        drawing.metal(M2, dummy_span[0] - 0.34, vss_bus[0], dummy_span[1] + 0.34, drain[1])
+        drawing.vias(M1, dummy_span[0], dummy_gate[0], dummy_span[1], dummy_gate[1])
+
+        bottom, top = rsil(drawing, centre - degeneration_width / 2, strip_y, degeneration_width, degeneration_length)
+        drawing.metal(M1, top[0], top[1], top[2], source[1])
+        drawing.vias(M1, top[0], source[0], top[2], source[1])
+        drawing.metal(M1, bottom[0], vss_bus[1], bottom[2], bottom[3])
+        drawing.label(M2, "s" + name[1], centre, sum(source) / 2)
+
+    # vlim joins the gate bars across the middle
+    drawing.metal(M1, gates[0][1] - 0.5, gate[0], gates[1][0] + 0.5, gate[1])
+    drawing.label(M1, "vlim", 0, sum(gate) / 2)
+
+    # vss bus along the bottom with substrate taps; the HBT dummies come down to it on Metal2
+    dummy_x = (centres[0], centres[-1])
+    drawing.stack(M1, M2, dummy_x[0] - 2.4, vss_bus[0], dummy_x[1] + 2.4, vss_bus[1])
+    for x in dummy_x:
+        outward = -1 if x < 0 else 1
+        drawing.vias(M1, x - 0.875, 1.03, x + 0.875, 1.23)
+        drawing.vias(M1, x - 0.875, -1.24, x + 0.875, -1.04)
+        drawing.metal(M2, x - 0.925, -1.29, x + 0.925, 1.28)
+        drawing.metal(M2, x + outward * 0.925, -1.29, x + outward * 2.4, 1.28)
+        drawing.metal(M2, x + outward * 1.4, vss_bus[0], x + outward * 2.4, 1.28)
+    tap = drawing.pcell("ptap1", w="0.78u", l="0.78u")
+    for x in (-35.0, -25.0, -15.0, 15.0, 25.0, 35.0):
+        drawing.place(tap, x - 0.39, vss_bus[0] + 0.11)
+    drawing.label(M2, "vss", dummy_x[0], sum(vss_bus) / 2)
+
+    # centre-tap capacitor between the sources, its bottom plate on vss
+    top_plate, bottom_plate = mim(drawing, -tap_cap / 2, vref_track[0] - 1.2 - tap_cap, tap_cap, tap_cap)
+    drawing.stack(M2, M5, -13.7, vss_bus[0], -12.3, vss_bus[1])
+    drawing.metal(M5, -13.7, vss_bus[0], bottom_plate[0] + 0.5, vss_bus[1])
+
+    # R_B beside the stack that takes ct up to the top plate
+    stack = (-1.05, bottom_plate[1] - 2.7, 1.05, bottom_plate[1] - 0.6)
+    drawing.stack(M1, TM1, *stack)
+    drawing.metal(TM1, stack[0], stack[3], stack[2], top_plate[1] + 0.5)
+    drawing.label(TM1, "ct", 0, (stack[1] + stack[3]) / 2)
+    vbias, ct = resistor(drawing, 1.8, stack[3] - 0.4 - 0.43 - base_length, base_width, base_length)
+    drawing.metal(M1, stack[2], ct[1], ct[2], ct[3])
+    drawing.metal(M1, vbias[0], vbias[1] - 1.0, vbias[2], vbias[3])
+    drawing.label(M1, "vbias", (vbias[0] + vbias[2]) / 2, vbias[1] - 0.5)
+
+    drawing.write()
+    return drawing
+
+
+CELLS = {"quad": quad, "thg_pair": thg_pair}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:

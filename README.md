@@ -48,14 +48,28 @@ The switching quad is drawn by `layout/core.py` from the kit's fixed npn13G2 cel
 
 ![quad layout](doc/layout_quad.png)
 
-On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes). The pair and the output stage are not drawn yet.
+On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes).
+
+The third-harmonic pair is drawn by the same script. Its eight signal and catch units stand in one row, side p's as ABBA and side n's as its mirror image, with the clamp diodes at the middle and a dummy at each end. The collector tracks cross at the middle so that cp and cn see the same wiring. Each side's NMOS source (kit nmos PCell, with a one-finger dummy at its outer end) and its rsil strip sit under its own emitter rail, and the centre-tap capacitor and R_B sit between the sources. `signoff/thg_pair.toml` passes (`signoff run signoff/thg_pair.toml`, SIGNOFF PASS), and `signoff/borsix.toml` simulates its extracted netlist.
+
+| figure | value |
+|---|---|
+| area (bounding box) | 2931 um^2 |
+| DRC (kit deck) | no violation |
+| LVS | 16 devices and 9 ports match |
+| wiring capacitance, extracted | 137.4 fF |
+| 3f0 of the pair alone (`benches/pair_cell.sp`), worst corner | 1.90 mA at slow_cold, against at least 1.72 mA |
+
+![pair layout](doc/layout_thg_pair.png)
+
+On the extracted pair and quad the core bench at tt gives 0.4 dB less 6f0 at the load than with the pair's schematic, and it takes half as long again, because Magic extracts each of the sources' 40 gate fingers as a device of its own. The output stage is not drawn yet.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and the rows they meet or miss |
-| `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml` and `signoff/borsix.toml` |
+| `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml`, `signoff/thg_pair.toml` and `signoff/borsix.toml` |
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` (`layout/core.py`, KLayout's Python module) |
 
 Both install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path) and build the search logic for ngspice's `d_cosim` (`make rtl`). `.ci/run` installs the packages, builds from source and runs `make test`. `make chain` exits non-zero while a row it holds at typical is missed (today the pair's base-collector forward bias, 0.32 V against 0.3 V). `make loop` runs the bias loop alone around a known optimum, outside sign-off.
