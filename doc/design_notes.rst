@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was taken. Figures are schematic. Block figures come from `signoff sim` runs of the named bench at the corner named, made while designing, and chain figures from the clean-clone `.ci/run` of 2026-12-20.
+Each entry is a failure met while building the design, with its cause and the fix that was taken. Block figures come from `signoff sim` runs of the named bench at the corner named, made while designing, and say whether the cell was schematic or extracted. The first cut's chain figures come from the clean-clone `.ci/run` of 2026-12-20.
 
 Chain bench
 -----------
@@ -34,6 +34,21 @@ Third-harmonic pair and quad
 **2f0 at -1.5 dBc with the real cascode.** The interstage met its harmonic targets with a stand-in load but not with the cascode's input (about 680 ohm and 67 fF per side at tt), which loads it to a Q near 6. Series traps at 8 GHz and 16 GHz across the interstage now take 2f0 and 4f0 down. They cost about 2.3 dB of 6f0.
 
 **The ideal-delay reference of the quad bench stopped on 'timestep too small'.** A current-controlled source into an ideal transmission line did not converge. The reference is now a voltage-controlled source into a 20-section LC line, with rshunt and gmin set in that bench alone.
+
+Second pair, bias and drive
+---------------------------
+
+The pair was rebuilt as two current-steering pairs with catch devices and NMOS sources, the bias DAC as NMOS sinks at ``vddl`` that move ``vbias`` against a ``vref`` leg of the same make, and the core bench as one transient that steps through all 32 codes (4 ns a code, 6f0 read over the last 2 ns of each). Figures below are from that bench at 0 dBm unless named otherwise, with the quad extracted from the point where it was drawn.
+
+**Binary sinks drawn by width were not binary.** Sinks of 0.5, 1, 2, 4 and 8 um at equal length gave steps of 4.1 to 14.8 mV (``dac`` at tt, ratio 3.6), because the narrow devices carry less than their share. Every sink is now a number of copies of one 1 um by 1 um unit (ratio 1.05).
+
+**The first code sweep read the codes out of order.** The counter's bit k first rose after 2^k - 1 slots instead of 2^k, so each slot held some other code and the sweep looked smooth for the wrong reason. The bench now saves the counter's inputs, and the delays are 2^k slots.
+
+**At -6 dBm the sweep had two maxima.** With the first balun (0.43 V peak a base at 0 dBm) the pair's edges at -6 dBm are soft, and 6f0 at the load dipped by 1.4 dB at the code where 3f0 peaks (tt, maxima at codes 5 and 21). Sweeps at -3 and -4.5 dBm had one maximum. The balun's secondary went from 6.7 to 13.4 nH with its termination doubled to 900 ohm, so it delivers about 3 dB more, and the antiparallel diodes across the bases hold the drive near 0.47 V a base from 0 dBm up. The -6 dBm sweep then has one maximum at code 13. The price is a flatter maximum, about 0.005 to 0.02 dB one code away from the optimum.
+
+**The quad switched 13 degrees early.** The steering pair's current has sharper edges than the first cut's, and the steering crossed zero 13 to 14 degrees before a quarter period (extracted quad, tt). The secondary's inductance moved it by under 4 degrees over 4 to 7.4 nH. A series poly resistor of about 90 ohm between each secondary and its C_b now delays the steering into the quad's base load (about 9 degrees per 100 ohm); with the secondary at 12 nH the error is under 1.2 degrees at every corner.
+
+**6f0 at slow_hot is 8 dB under tt.** A fixed-code run (code 15) split the loss at slow_hot (-9.3 dBm against -1.0 dBm at tt) as follows: the pair's current is 20% lower (2 dB, its reference follows the supply and the rppd corner), the quad converts 3f0 to 6f0 2.9 dB worse (its steering is 30% lower and Vt 19% higher), the interstage sits 1.1 dB off tune and the output stage and tank lose 2.4 dB. Runs with one corner parameter at a time at 27 C put 3.7 dB on the HBT corner alone, 1.6 dB on the MIM corner, 2.7 dB on the temperature and 0.7 dB on the low supply. A stronger steering (secondary at 12 nH) and a lighter load on the interstage (1 kohm across the cascode's bases instead of 590 ohm) gained 1 to 3 dB at every corner but widened the band-edge loss at the cap corners to 4.0 to 4.4 dB. 30% more pair current gained about 1 dB more. This is open.
 
 Output stage, balun and detector
 --------------------------------
