@@ -41,6 +41,7 @@ pytest: setup
 
 signoff: setup rtl layout
 	$(SIGNOFF) run signoff/quad.toml
+	$(SIGNOFF) run signoff/cascode_out.toml
 	$(SIGNOFF) run signoff/borsix.toml
 
 test: pytest signoff

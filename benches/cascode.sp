@@ -43,7 +43,7 @@ rsw vdet vsmp 1.2k
 csmp vsmp 0 200f
 
 .save v(ampref) v(outp) v(outn) v(rfp) v(rfn) v(vdet) i(vddc) i(vtank)
-.save v(xcas.c7) v(xcas.c8) v(xcas.e7) v(xcas.e8)
+.save v(xcas.c7) v(xcas.c8) v(xcas.e7_1) v(xcas.e8_1)
 
 .control
 set num_threads=1
@@ -54,7 +54,7 @@ let nominal = v(ampref)
 set nominal = "$&nominal"
 let ibias_ma = -1000*(i(vddc) + i(vtank))
 let iside_ma = 500*i(vtank)
-let vce7_dc = v(xcas.c7) - v(xcas.e7)
+let vce7_dc = v(xcas.c7) - v(xcas.e7_1)
 let vce9_dc = v(rfp) - v(xcas.c7)
 echo "iside_ma = $&iside_ma"
 echo "ibias_ma = $&ibias_ma"
@@ -80,7 +80,7 @@ foreach scale 0.1 1 1.4125
   alterparam amp = $level
   reset
   tran 0.5p 3n 0 0.5p
-  linearize v(outp) v(outn) v(rfp) v(rfn) v(vdet) v(xcas.c7) v(xcas.c8) v(xcas.e7) v(xcas.e8) i(vtank)
+  linearize v(outp) v(outn) v(rfp) v(rfn) v(vdet) v(xcas.c7) v(xcas.c8) v(xcas.e7_1) v(xcas.e8_1) i(vtank)
   let window = time ge 2.5n
   let ph = 2*pi*4e9*time
   let vi = v(outp) - v(outn)
@@ -106,8 +106,8 @@ foreach scale 0.1 1 1.4125
     let vdet_nominal = mean(v(vdet)*window)/mean(window)
 
     * device voltages
-    let vce7 = v(xcas.c7) - v(xcas.e7)
-    let vce8 = v(xcas.c8) - v(xcas.e8)
+    let vce7 = v(xcas.c7) - v(xcas.e7_1)
+    let vce8 = v(xcas.c8) - v(xcas.e8_1)
     let vce9 = v(rfp) - v(xcas.c7)
     let vce10 = v(rfn) - v(xcas.c8)
     let vce_peak = max(max(vecmax(vce7*window), vecmax(vce8*window)), max(vecmax(vce9*window), vecmax(vce10*window)))

@@ -20,29 +20,53 @@ xrbref vbb bref vss rppd w=1u l=36u       $ ten base feeds, so the mirror keeps 
 xrb7 vbb b7 vss rppd w=1u l=3.6u
 xrb8 vbb b8 vss rppd w=1u l=3.6u
 
-* transconductors, 1.3 mA per emitter at typical
-xq7 c7 b7 e7 vss npn13G2 Nx=8
-xq8 c8 b8 e8 vss npn13G2 Nx=8
-xre7 e7 vss vss rppd w=75u l=1u
-xre8 e8 vss vss rppd w=75u l=1u
+* transconductors, eight Nx=1 units a side as drawn, 1.3 mA per unit at typical
+* Each unit has its own eighth of the 75 um degeneration strip, which ballasts it against
+* its neighbours' heating; the eight in parallel equal the single strip.
+xq7_1 c7 b7 e7_1 vss npn13G2 Nx=1
+xq7_2 c7 b7 e7_2 vss npn13G2 Nx=1
+xq7_3 c7 b7 e7_3 vss npn13G2 Nx=1
+xq7_4 c7 b7 e7_4 vss npn13G2 Nx=1
+xq7_5 c7 b7 e7_5 vss npn13G2 Nx=1
+xq7_6 c7 b7 e7_6 vss npn13G2 Nx=1
+xq7_7 c7 b7 e7_7 vss npn13G2 Nx=1
+xq7_8 c7 b7 e7_8 vss npn13G2 Nx=1
+xre7_1 e7_1 vss vss rppd w=9.375u l=1u
+xre7_2 e7_2 vss vss rppd w=9.375u l=1u
+xre7_3 e7_3 vss vss rppd w=9.375u l=1u
+xre7_4 e7_4 vss vss rppd w=9.375u l=1u
+xre7_5 e7_5 vss vss rppd w=9.375u l=1u
+xre7_6 e7_6 vss vss rppd w=9.375u l=1u
+xre7_7 e7_7 vss vss rppd w=9.375u l=1u
+xre7_8 e7_8 vss vss rppd w=9.375u l=1u
+xq8_1 c8 b8 e8_1 vss npn13G2 Nx=1
+xq8_2 c8 b8 e8_2 vss npn13G2 Nx=1
+xq8_3 c8 b8 e8_3 vss npn13G2 Nx=1
+xq8_4 c8 b8 e8_4 vss npn13G2 Nx=1
+xq8_5 c8 b8 e8_5 vss npn13G2 Nx=1
+xq8_6 c8 b8 e8_6 vss npn13G2 Nx=1
+xq8_7 c8 b8 e8_7 vss npn13G2 Nx=1
+xq8_8 c8 b8 e8_8 vss npn13G2 Nx=1
+xre8_1 e8_1 vss vss rppd w=9.375u l=1u
+xre8_2 e8_2 vss vss rppd w=9.375u l=1u
+xre8_3 e8_3 vss vss rppd w=9.375u l=1u
+xre8_4 e8_4 vss vss rppd w=9.375u l=1u
+xre8_5 e8_5 vss vss rppd w=9.375u l=1u
+xre8_6 e8_6 vss vss rppd w=9.375u l=1u
+xre8_7 e8_7 vss vss rppd w=9.375u l=1u
+xre8_8 e8_8 vss vss rppd w=9.375u l=1u
 
-* cascode devices
-xq9 outp vcas c7 vss npn13G2 Nx=6
-xq10 outn vcas c8 vss npn13G2 Nx=6
-
-* wire loads
-cwinp inp vss 5f
-cwinn inn vss 5f
-cwb7 b7 vss 3f
-cwb8 b8 vss 3f
-cwc7 c7 vss 3f
-cwc8 c8 vss 3f
-cwe7 e7 vss 2f
-cwe8 e8 vss 2f
-cwoutp outp vss 8f
-cwoutn outn vss 8f
-cwvbb vbb vss 4f
-cwvcas vcas vss 4f
-cweref eref vss 1f
-cwbref bref vss 1f
+* cascode devices, six Nx=1 units a side
+xq9_1 outp vcas c7 vss npn13G2 Nx=1
+xq9_2 outp vcas c7 vss npn13G2 Nx=1
+xq9_3 outp vcas c7 vss npn13G2 Nx=1
+xq9_4 outp vcas c7 vss npn13G2 Nx=1
+xq9_5 outp vcas c7 vss npn13G2 Nx=1
+xq9_6 outp vcas c7 vss npn13G2 Nx=1
+xq10_1 outn vcas c8 vss npn13G2 Nx=1
+xq10_2 outn vcas c8 vss npn13G2 Nx=1
+xq10_3 outn vcas c8 vss npn13G2 Nx=1
+xq10_4 outn vcas c8 vss npn13G2 Nx=1
+xq10_5 outn vcas c8 vss npn13G2 Nx=1
+xq10_6 outn vcas c8 vss npn13G2 Nx=1
 .ends cascode_out

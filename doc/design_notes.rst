@@ -178,3 +178,21 @@ The quad is the first drawn cell (``layout/core.py``, ``signoff/quad.toml``). It
 **The base tracks coupled 2.6 fF.** The qbp and qbn tracks between the rows were 0.5 um apart. At 1.4 um the coupling is 1.6 fF.
 
 **C_b's bottom plate loads the bases.** The extraction gives 11 fF from each quad base to vss, where the schematic estimated 3 fF. About 7.5 fF of it is the Metal5 plate of the 26 um C_b over the substrate. On the extracted quad, 6f0 at the cascode input fell from -10.1 to -13.8 dBV at tt. A schematic run with only these base capacitances added lost 2.8 dB, and one with only the collector-side capacitances gained 0.2 dB, so the loss comes through the quadrature network's secondaries, whose inductance was trimmed against the schematic's base load. Turning C_b over moves the same plate to bp and changed nothing (-13.0 dBV). Retrimming lsec from 7.4 to 6.2 nH took back 1.2 dB and brought the quarter-period error from 2.4 to 0.7 degrees. We leave the trim until the pair is drawn, because the pair's collectors load the same network.
+
+The output stage is the second drawn cell (``signoff/cascode_out.toml``). Its wiring figures come from ``signoff extract signoff/cascode_out.toml cascode_out``, and the stage's figures from ``signoff sim signoff/borsix.toml cascode --corner X --samples 0``, with ``--schematic`` for the schematic. Each transconductor unit has its own eighth of the degeneration strip (w=9.375 um, l=1 um, turned on its side under the unit), so the units ballast each other and LVS compares them one by one. The eight strips in parallel equal the single 75 um strip.
+
+**The decoupling capacitors' top plates were left open.** The TopMetal1 bridges from the vcas riser and the vbb bus overlapped the plates by 0.06 um, which gave a TopMetal1 notch error and two unmatched nets in LVS. The bridges now run 1.5 um into the plates.
+
+**A base track laid on the base bar left a stub too small for DRC.** Moving the inner base track onto the bar left the upper rows' Metal2 straps 0.13 um long (M2.d, M2.c1, V2.c1). The track now sits 0.15 um clear of the bar, 2.1 um from the outer track.
+
+**The drawn bases miss the band at the slow corners.** Each base net has 11.7 to 12.0 fF to vss, 2.0 fF to the other base and 5.6 to 5.7 fF to the emitter straps, most of it where the straps pass under the base tracks. The schematic estimated 3 fF on each base and 5 fF on each input. The largest parts are the two Metal3 base tracks of each half, about 100 um of track for each base, the 16 um capacitor's Metal5 bottom plate (about 4 fF by the kit's area and fringe values) and the 32 um Metal4 riser that joins the halves. With 1.4 um between the base tracks they coupled 2.97 fF, and at 2.1 um they couple 2.04 fF. We checked which nets matter by adding capacitors to the schematic at tt. The 26 GHz edge went from -2.01 dB to -2.65 dB with 10 fF on each base and to -2.43 dB with 3 fF between the bases. It moved by 0.1 dB or less with 5 fF on each output or 20 fF on c7 and c8. The band loss is listed below for the schematic with its wire-load estimates, the split schematic without them, and the extracted stage.
+
+================  =====  =========  ========  =========
+band loss (dB)    tt     slow_cold  slow_hot  fast_cold
+================  =====  =========  ========  =========
+estimates         2.67   3.47       3.48      3.44
+no wire loads     2.01   3.03       3.21      4.05
+extracted         3.31   3.81       3.71      2.24
+================  =====  =========  ========  =========
+
+A smaller interstage tuning capacitor (ctw from 2.65 um to 1.9 um, not kept) gave 3.00, 3.70, 3.69 and 3.49 dB at the same four corners on the extracted stage, so retuning the interstage alone does not recover the band. The added capacitance raises the interstage's loaded Q, and the band no longer spans the corners' spread. The planned fix is to face the two transconductor rows across one shared pair of base tracks, as in the quad. That halves the base tracks, removes the base risers and takes the tracks away from the emitter straps. The c7 and c8 nets take the long risers instead, which costs nothing because 20 fF there does not move the band.

@@ -252,7 +252,242 @@ def quad():
     return drawing
 
 
-CELLS = {"quad": quad}
+# output stage
+
+def cascode_out():
+    drawing = Drawing("cascode_out")
+    pitch = NPN_PITCH
+
+    def column(index):
+        return (index - 3.5) * pitch
+
+    def rotated(width, length, x, y):
+        """rppd strip turned on its side, body from (x - length, y); returns the Metal1 heads, left first."""
+        cell = drawing.pcell("rppd", w=f"{width}u", l=f"{length}u")
+        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(grid(x), grid(y)))))
+        left = (x - length - 0.43, y + 0.02, x - length - 0.13, y + width - 0.02)
+        right = (x + 0.13, y + 0.02, x + 0.43, y + width - 0.02)
+        return left, right
+
+    # sizes as in circuits/cascode_out.spice
+    coupling, decoupling = 16, 25
+    unit_width, reference_width = 9.375, 4.3
+
+    # Every row is its own mirror image about x = 0 with the sides exchanged, so the p and n nets see
+    # the same wiring; the upper half repeats the lower one mirrored about y = 0 with the sides exchanged
+    # again, which puts each side's centroid at the middle.
+    transconductor = {-1: "ABBABAAB", 1: "BAABABBA"}
+    cascode = {-1: "ABBAAB", 1: "BAABBA"}
+    net = {"A": {"c": "c7", "b": "b7", "out": "outp"}, "B": {"c": "c8", "b": "b8", "out": "outn"}}
+
+    # depths from the middle, the same in both halves
+    cascode_y, transconductor_y = 3.78, 3.78 + 7.11
+    out_track = (0.9, 1.9)
+    near_c, far_c = (8.3, 9.1), (6.5, 7.3)
+    near_b, far_b = (12.3, 12.6), (14.7, 15.0)
+    band = (4.8, 5.7)
+    resistor_top = 15.2
+    rail = (25.1, 26.5)
+    out_span = column(6) + 0.875
+
+    # risers on Metal4, the p side on the left
+    vcas_riser, c_riser, b_riser = (20.6, 21.8), (23.2, 24.4), (28.0, 28.8)
+
+    def span(sign, depths):
+        return sorted((sign * depths[0], sign * depths[1]))
+
+    tracks, spans = {}, {}
+    for sign in (-1, 1):
+        mirror = sign > 0
+        c_track = {"c7": near_c if sign < 0 else far_c, "c8": far_c if sign < 0 else near_c}
+        b_track = {"b7": near_b if sign < 0 else far_b, "b8": far_b if sign < 0 else near_b}
+        own_out = "outp" if sign < 0 else "outn"
+        for name, depths in list(c_track.items()) + list(b_track.items()):
+            tracks[sign, name] = depths
+            spans[sign, name] = []
+
+        # cascode rows: collectors to the output tracks in the middle, emitters down to the c tracks
+        y = sign * cascode_y
+        for index, side in enumerate(cascode[sign], start=1):
+            x = column(index)
+            drawing.place(drawing.fixed("npn13G2"), x, y, mirror)
+            names = net[side]
+            # the two rows' collector straps sit side by side between the rows
+            offset = (-0.875, -0.15) if sign < 0 else (0.15, 0.875)
+            out_y = span(sign if names["out"] == own_out else -sign, out_track)
+            strap(drawing, x + offset[0], x + offset[1], bar(y, COLLECTOR_BAR, mirror), out_y)
+            pad = bar(y, EMITTER_PAD, mirror)
+            low, high = span(sign, c_track[names["c"]])
+            drawing.metal(M2, x - 0.925, min(low, pad[0]), x - 0.35, max(high, pad[1]))
+            drawing.vias(M2, x - 0.925, low, x - 0.35, high)
+            spans[sign, names["c"]] += [x - 0.925, x - 0.35]
+
+        # cascode bases: Metal1 band along the row, out to the risers
+        low, high = span(sign, band)
+        drawing.metal(M1, -vcas_riser[1], low, vcas_riser[1], high)
+        for side in (-1, 1):
+            x1, x2 = sorted((side * vcas_riser[0], side * vcas_riser[1]))
+            drawing.stack(M1, M4, x1, low, x2, high)
+
+        # transconductor rows: collectors up to the c tracks, bases down to the b tracks, emitters to their own strips
+        y = sign * transconductor_y
+        resistor_y = -(resistor_top + unit_width + 0.2) if sign < 0 else resistor_top + 0.2
+        for index, side in enumerate(transconductor[sign]):
+            x = column(index)
+            drawing.place(drawing.fixed("npn13G2"), x, y, mirror)
+            names = net[side]
+            strap(drawing, x + 0.1, x + 0.875, bar(y, COLLECTOR_BAR, mirror), span(sign, c_track[names["c"]]))
+            strap(drawing, x, x + 0.6, bar(y, BASE_BAR, mirror), span(sign, b_track[names["b"]]))
+            spans[sign, names["c"]] += [x + 0.1, x + 0.875]
+            spans[sign, names["b"]] += [x, x + 0.6]
+
+            emitter, ground = rotated(unit_width, 1, x + 0.6, resistor_y)
+            pad = bar(y, EMITTER_PAD, mirror)
+            drawing.metal(M2, x - 0.925, min(pad[0], emitter[1]), x - 0.35, max(pad[1], emitter[3]))
+            drawing.vias(M1, *emitter)
+            drawing.metal(M1, ground[0], min(ground[1], sign * rail[0]), ground[2], max(ground[3], sign * rail[0]))
+            if sign < 0 and index in (0, 7):
+                drawing.label(M2, "e7_1" if side == "A" else "e8_1", x - 0.64, sign * (resistor_top + 2))
+
+        # dummy strips at both ends of the emitter row, shorted to the rail
+        for x in (column(-1), column(8)):
+            left, right = rotated(unit_width, 1, x + 0.6, resistor_y)
+            for head in (left, right):
+                drawing.metal(M1, head[0], min(head[1], sign * rail[0]), head[2], max(head[3], sign * rail[0]))
+
+        # ground rail, tied to the substrate between the strips
+        low, high = span(sign, rail)
+        drawing.metal(M1, column(-1) - 1.7, low, column(8) + 1.7, high)
+        drawing.stack(M1, TM1, -1.5, low, 1.5, high)
+        for x in (-6.7, 6.7):
+            drawing.place(drawing.pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, (low + high) / 2 - 0.39)
+
+    # c and b tracks on Metal3, each from its riser to its last strap
+    for (sign, name), depths in tracks.items():
+        side = -1 if name in ("c7", "b7") else 1
+        riser = c_riser if name[0] == "c" else b_riser
+        low, high = span(sign, depths)
+        end = side * riser[1]
+        reach = max(spans[sign, name]) if side < 0 else min(spans[sign, name])
+        drawing.metal(M3, min(end, reach), low, max(end, reach), high)
+        x1, x2 = sorted((side * riser[0], side * riser[1]))
+        drawing.vias(M3, x1, low, x2, high)
+
+    # outputs in the middle, shared by both cascode rows
+    for sign, name in ((-1, "outp"), (1, "outn")):
+        low, high = span(sign, out_track)
+        drawing.metal(M3, -out_span, low, out_span, high)
+        drawing.label(M3, name, sign * (out_span - 0.5), (low + high) / 2)
+
+    for side, c_name, b_name in ((-1, "c7", "b7"), (1, "c8", "b8")):
+        x1, x2 = sorted((side * c_riser[0], side * c_riser[1]))
+        drawing.metal(M4, x1, -near_c[1], x2, near_c[1])
+        drawing.label(M4, c_name, (x1 + x2) / 2, 0)
+        x1, x2 = sorted((side * vcas_riser[0], side * vcas_riser[1]))
+        drawing.metal(M4, x1, -band[1], x2, band[1])
+        x1, x2 = sorted((side * b_riser[0], side * b_riser[1]))
+        drawing.metal(M4, x1, -17.0, x2, far_b[1])
+        drawing.label(M4, b_name, (x1 + x2) / 2, 0)
+    drawing.label(M4, "vcas", -sum(vcas_riser) / 2, 0)
+
+    # ground spine on TopMetal1 between the rails
+    drawing.metal(TM1, -1.5, -60, 1.5, rail[1])
+
+    # across the bases, in the gap at the middle of the lower emitter row
+    p_head, n_head = rotated(1, 2, 1.0, -resistor_top - 1.2)
+    for head, depths in ((p_head, near_b), (n_head, far_b)):
+        low, high = span(-1, depths)
+        drawing.metal(M2, head[0], head[1], head[2], high)
+        drawing.vias(M1, *head)
+        drawing.vias(M2, head[0], low, head[2], high)
+
+    # input capacitors outside the b risers, the bottom plates on the bases
+    for side, name in ((-1, "inp"), (1, "inn")):
+        inner = side * (b_riser[1] + 1.6)
+        x = inner if side > 0 else inner - coupling
+        mim(drawing, x, -coupling / 2, coupling, coupling)
+        x1, x2 = sorted((side * b_riser[0], inner))
+        drawing.metal(M5, x1, -1.0, x2, 1.0)
+        x1, x2 = sorted((side * b_riser[0], side * b_riser[1]))
+        drawing.vias(M4, x1, -1.0, x2, 1.0)
+        drawing.label(TM1, name, x + coupling / 2, 0)
+
+        # base feed from vbb, with a shorted dummy strip on each side
+        for offset in (-2, 0, 2):
+            x0 = side * 35.5 - 0.5 + offset
+            bottom_head, top_head = resistor(drawing, x0, -20.5, 1, 3.6)
+            if offset:
+                drawing.metal(M1, x0 - 0.55, -25.1, x0 - 0.25, top_head[3])
+                drawing.metal(M1, x0 - 0.55, top_head[1], top_head[2], top_head[3])
+                drawing.metal(M1, x0 - 0.55, bottom_head[1], bottom_head[2], bottom_head[3])
+                continue
+            drawing.vias(M1, *top_head)
+            x1, x2 = sorted((side * b_riser[0], x0 + 0.98 if side < 0 else x0 + 0.02))
+            drawing.metal(M2, min(x1, top_head[0]), -16.9, max(x2, top_head[2]), -16.3)
+            x1, x2 = sorted((side * b_riser[0], side * b_riser[1]))
+            drawing.stack(M2, M4, x1, -16.9, x2, -16.3)
+            drawing.vias(M1, *bottom_head)
+            drawing.metal(M2, bottom_head[0], -28.3, bottom_head[2], bottom_head[3])
+            drawing.vias(M2, bottom_head[0], -28.3, bottom_head[2], -27.5)
+        drawing.metal(M1, side * 38.6, -rail[1], side * 31.0, -rail[0])
+
+    # vbb bus on Metal3 along the bias row
+    vbb_bus = (-28.3, -27.5)
+    drawing.metal(M3, -36.0, vbb_bus[0], 36.0, vbb_bus[1])
+    drawing.label(M3, "vbb", 10.0, sum(vbb_bus) / 2)
+
+    # mirror reference, its emitter strip and its base feed
+    reference_x, reference_y = -8.0, -33.3
+    drawing.place(drawing.fixed("npn13G2"), reference_x, reference_y)
+    strap(drawing, reference_x - 0.875, reference_x + 0.875, bar(reference_y, COLLECTOR_BAR, False), vbb_bus)
+    emitter, ground = rotated(reference_width, 1, reference_x + 5.96, -35.5)
+    pad = bar(reference_y, EMITTER_PAD, False)
+    drawing.metal(M2, reference_x, pad[0], emitter[2], pad[1])
+    drawing.vias(M1, emitter[0], pad[0], emitter[2], pad[1])
+    drawing.metal(M1, ground[0], ground[1], -1.2, ground[3])
+    drawing.stack(M1, TM1, -1.2, -34.5, 1.5, -32.0)
+
+    feed_left, feed_right = rotated(1, 36, 18.0, -41.0)
+    base = bar(reference_y, BASE_BAR, False)
+    drawing.metal(M2, reference_x - 0.3, feed_left[1], reference_x + 0.3, sum(base) / 2 + 0.1)
+    drawing.vias(M1, reference_x - 0.3, sum(base) / 2 - 0.1, reference_x + 0.3, sum(base) / 2 + 0.1)
+    drawing.metal(M2, feed_left[0], feed_left[1], reference_x + 0.3, feed_left[3])
+    drawing.vias(M1, *feed_left)
+    drawing.metal(M2, 18.0, feed_left[1], 18.6, vbb_bus[1])
+    drawing.vias(M1, *feed_right)
+    drawing.vias(M2, 18.0, vbb_bus[0], 18.6, vbb_bus[1])
+
+    # cascode base divider: rtop from vdd, rmid down to vbb
+    top_vdd, top_vcas = resistor(drawing, -27.0, -36.0, 2, 3.74)
+    mid_vcas, mid_vbb = resistor(drawing, -24.0, -38.23, 2, 8.2)
+    for head in (top_vcas, mid_vcas):
+        drawing.vias(M1, *head)
+        drawing.metal(M2, head[0], head[1], -vcas_riser[0], head[3])
+    drawing.stack(M2, M4, -vcas_riser[1], mid_vcas[1], -vcas_riser[0], top_vcas[3])
+    drawing.metal(M4, -vcas_riser[1], -43.5, -vcas_riser[0], -band[0])
+    drawing.vias(M1, *mid_vbb)
+    drawing.metal(M2, mid_vbb[0], mid_vbb[1], mid_vbb[2], vbb_bus[1])
+    drawing.vias(M2, mid_vbb[0], vbb_bus[0], mid_vbb[2], vbb_bus[1])
+    drawing.metal(M1, top_vdd[0], top_vdd[1] - 1.2, top_vdd[2], top_vdd[3])
+    drawing.label(M1, "vdd", (top_vdd[0] + top_vdd[2]) / 2, top_vdd[1] - 0.8)
+
+    # decoupling capacitors, bottom plates on the ground spine
+    for x in (-3.5 - decoupling, 3.5):
+        mim(drawing, x, -70.0, decoupling, decoupling)
+    drawing.metal(M5, -2.9, -60.0, 2.9, -55.0)
+    drawing.vias(M5, -1.5, -60.0, 1.5, -55.0)
+    drawing.stack(M4, TM1, -22.5, -43.5, -20.0, -41.5)
+    drawing.metal(TM1, -22.5, -47.0, -20.0, -41.5)
+    drawing.stack(M3, TM1, 20.0, -28.9, 22.5, vbb_bus[1])
+    drawing.metal(TM1, 20.0, -47.0, 22.5, vbb_bus[1])
+
+    drawing.label(M1, "vss", 0, -sum(rail) / 2)
+
+    drawing.write()
+    return drawing
+
+
+CELLS = {"quad": quad, "cascode_out": cascode_out}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:

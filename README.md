@@ -9,7 +9,7 @@ rf_in 50 ohm -> balun -> thg_pair -> quadrature -> quad -> interstage -> cascode
                   +-------- bias_dac <- code[4:0] <- search (SV) <- dout <- samp_comp <- vdet <- peak_det
 ```
 
-This is the first cut: every block is schematic (hand-written SPICE on the PDK's devices), and the whole chain is shown working at typical with its own search in the loop. Of the drawn core, the switching quad is drawn so far (see Drawn core below).
+This is the first cut: every block is schematic (hand-written SPICE on the PDK's devices), and the whole chain is shown working at typical with its own search in the loop. Of the drawn core, the switching quad and the output stage are drawn so far (see Drawn core below).
 
 ## Results
 
@@ -48,14 +48,28 @@ The switching quad is drawn by `layout/core.py` from the kit's fixed npn13G2 cel
 
 ![quad layout](doc/layout_quad.png)
 
-On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes). The pair and the output stage are not drawn yet.
+On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes).
+
+The output stage (`cascode_out`) is drawn by the same script. Q7 and Q8 are eight Nx=1 units a side, each with its own eighth of the emitter degeneration strip, and Q9 and Q10 six units a side. The transconductor rows (ABBABAAB) and cascode rows (ABBAAB) are each their own mirror image about the differential axis with the sides exchanged, and the upper half repeats the lower one with the sides exchanged again. The two cascode rows face each other across the output tracks, so outp and outn stay inside the array and each sees the same wiring. The input capacitors sit on either side, and the mirror reference, the bias divider and the two decoupling capacitors below. `signoff/cascode_out.toml` passes (SIGNOFF PASS), with its planted strap fault caught by LVS.
+
+| figure | value |
+|---|---|
+| area (bounding box) | 9127 um^2 |
+| DRC (kit deck) | no violation |
+| LVS | 56 devices and 6 ports match |
+| wiring capacitance, extracted | 224.2 fF |
+| gain at 24 GHz of the stage alone (`benches/cascode_cell.sp`), worst corner | 6.37 dB at slow_hot, against at least 6.1 dB |
+
+![output stage layout](doc/layout_cascode_out.png)
+
+The drawn stage loads its bases with about 12 fF each to ground where the schematic estimated 3 fF, and the cascode bench's band loss on the extracted stage rises to 3.81 dB at slow_cold and 3.71 dB at slow_hot, against at most 3.5 dB (see the design notes and `signoff/pending`). The pair is not drawn yet.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and the rows they meet or miss |
-| `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml` and `signoff/borsix.toml` |
+| `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml`, `signoff/cascode_out.toml` and `signoff/borsix.toml` |
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` (`layout/core.py`, KLayout's Python module) |
 
 Both install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path) and build the search logic for ngspice's `d_cosim` (`make rtl`). `.ci/run` installs the packages, builds from source and runs `make test`. `make chain` exits non-zero while a row it holds at typical is missed (today the pair's base-collector forward bias, 0.32 V against 0.3 V). `make loop` runs the bias loop alone around a known optimum, outside sign-off.
