@@ -183,7 +183,7 @@ def device_voltages(record, f0, start, periods):
     # the pair's catch devices cross their collectors to the other side
     held = [(f"c{c}", f"xpair.e{e}") for c in "pn" for e in "pn"]
     held += [(f"qout{c}", f"e{e}") for c in "pn" for e in "pn"]
-    held += [("xoutput.c7", "xoutput.e7"), ("xoutput.c8", "xoutput.e8"),
+    held += [("xoutput.c7", "xoutput.e7_1"), ("xoutput.c8", "xoutput.e8_1"),
              ("rf_out_p", "xoutput.c7"), ("rf_out_n", "xoutput.c8")]
     followers = [("xdetector.vcf", "vdet")]
     base_collector = [("inp", "cp"), ("inn", "cn"), ("vref", "cp"), ("vref", "cn")]

@@ -198,7 +198,7 @@ The pair is the second drawn cell (``signoff/thg_pair.toml``, picture in ``doc/l
 
 The pair's figures come from ``signoff run signoff/thg_pair.toml`` (extracted) and ``signoff sim signoff/thg_pair.toml pair_cell --corner CORNER --schematic``. The bench drives each base with 0.5 V peak from 100 ohm on top of ct, holds vref and vlim at the DAC's typical levels (1.16 and 0.545 V) through resistors, and holds both collectors at 1.4 V. The clamp limits the drive to 0.42 to 0.45 V peak a base.
 
-=========  ==================  ==================
+=========  ==================  ===========
 corner     3f0, schematic      3f0, extracted
 =========  ==================  ==================
 tt         2.805 mA            2.782 mA
@@ -214,3 +214,21 @@ The extraction gives 137 fF of wiring in all. Each collector has 3.8 fF to vss a
 **The extracted sources cost simulation time.** Magic extracts every gate finger as a device of its own, so the two 20-finger sources become 40 PSP instances, and the two NMOS dummies stay in the netlist too. The schematic has two. The core bench (``signoff sim signoff/borsix.toml core --corner tt --at pin=0``) took 238 s of CPU with the extracted pair against 160 s with its schematic, both with the extracted quad. Fewer, longer fingers would give fewer instances, and so would an extraction that merges parallel fingers.
 
 **The pair's wiring moved the core's figures at tt.** On the same core bench, the 6f0 output power at the optimum code fell from 2.42 to 2.01 dBm, and the quarter-period error rose from 13.7 to 14.6 degrees. The optimum stayed at code 14. The collector wiring loads the quadrature network, whose retrim is still open.
+=======
+The output stage is the second drawn cell (``signoff/cascode_out.toml``). Its wiring figures come from ``signoff extract signoff/cascode_out.toml cascode_out``, and the stage's figures from ``signoff sim signoff/borsix.toml cascode --corner X --samples 0``, with ``--schematic`` for the schematic. Each transconductor unit has its own eighth of the degeneration strip (w=9.375 um, l=1 um, turned on its side under the unit), so the units ballast each other and LVS compares them one by one. The eight strips in parallel equal the single 75 um strip.
+
+**The decoupling capacitors' top plates were left open.** The TopMetal1 bridges from the vcas riser and the vbb bus overlapped the plates by 0.06 um, which gave a TopMetal1 notch error and two unmatched nets in LVS. The bridges now run 1.5 um into the plates.
+
+**A base track laid on the base bar left a stub too small for DRC.** Moving the inner base track onto the bar left the upper rows' Metal2 straps 0.13 um long (M2.d, M2.c1, V2.c1). The track now sits 0.15 um clear of the bar, 2.1 um from the outer track.
+
+**The drawn bases miss the band at the slow corners.** Each base net has 11.7 to 12.0 fF to vss, 2.0 fF to the other base and 5.6 to 5.7 fF to the emitter straps, most of it where the straps pass under the base tracks. The schematic estimated 3 fF on each base and 5 fF on each input. The largest parts are the two Metal3 base tracks of each half, about 100 um of track for each base, the 16 um capacitor's Metal5 bottom plate (about 4 fF by the kit's area and fringe values) and the 32 um Metal4 riser that joins the halves. With 1.4 um between the base tracks they coupled 2.97 fF, and at 2.1 um they couple 2.04 fF. We checked which nets matter by adding capacitors to the schematic at tt. The 26 GHz edge went from -2.01 dB to -2.65 dB with 10 fF on each base and to -2.43 dB with 3 fF between the bases. It moved by 0.1 dB or less with 5 fF on each output or 20 fF on c7 and c8. The band loss is listed below for the schematic with its wire-load estimates, the split schematic without them, and the extracted stage.
+
+================  =====  =========  ========  =========
+band loss (dB)    tt     slow_cold  slow_hot  fast_cold
+================  =====  =========  ========  =========
+estimates         2.67   3.47       3.48      3.44
+no wire loads     2.01   3.03       3.21      4.05
+extracted         3.31   3.81       3.71      2.24
+================  =====  =========  ========  =========
+
+A smaller interstage tuning capacitor (ctw from 2.65 um to 1.9 um, not kept) gave 3.00, 3.70, 3.69 and 3.49 dB at the same four corners on the extracted stage, so retuning the interstage alone does not recover the band. The added capacitance raises the interstage's loaded Q, and the band no longer spans the corners' spread. The planned fix is to face the two transconductor rows across one shared pair of base tracks, as in the quad. That halves the base tracks, removes the base risers and takes the tracks away from the emitter straps. The c7 and c8 nets take the long risers instead, which costs nothing because 20 fF there does not move the band.
