@@ -1,6 +1,6 @@
 Borsix pair alone: 3f0 of the differential collector current for a known 4 GHz base drive
 .param fin=4e9 vdrive=0.5 rdrive=100 vcoll=1.4
-.param vref_dc=1.16 vlim_dc=0.545
+.param vref_dc=1.16 vlim_dc=0.500
 .csparam fin={fin}
 
 * bias at the DAC's typical levels, each through a resistor, vref and vlim decoupled as in the DAC

@@ -35,10 +35,12 @@ xmsw2 vbias code2_n s2 vss sg13_hv_nmos w=1u l=0.45u m=4 ad=0.34p as=0.34p pd=2.
 xmsw3 vbias code3_n s3 vss sg13_hv_nmos w=1u l=0.45u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsw4 vbias code4_n s4 vss sg13_hv_nmos w=1u l=0.45u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* source line for the pair, 1:20 against each side's source
-xrlim vdd vlim vss rppd w=1u l=33u
-xmlim vlim vlim slim vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xrslim slim vss vss rsil w=1u l=14u
+* source line for the pair, 1:4 against each side's source
+* The reference is one whole 50 um finger like the sources' own, because a 10 um
+* finger gives 30 % less current at the same gate voltage. Its leg carries 1 mA for that.
+xrlim vdd vlim vss rppd w=1u l=34.2u m=5
+xmlim vlim vlim slim vss sg13_lv_nmos w=50u l=0.5u ad=17p as=17p pd=100.7u ps=100.7u
+xrslim slim vss vss rsil w=1u l=14u m=5
 xclim vlim vss cap_cmim w=30u l=30u
 
 * wire loads, 0.2 fF/um Metal3 over the estimated route

@@ -8,7 +8,7 @@ xq1b cp inp ep vss npn13G2 Nx=1
 xq1ca cn vref ep vss npn13G2 Nx=1
 xq1cb cn vref ep vss npn13G2 Nx=1
 * NMOS source, under 0.12 V of saturation voltage at 4.2 mA, so it holds at slow_cold
-xms1 ep vlim sp vss sg13_lv_nmos w=200u l=0.5u ng=20 ad=34p as=37p pd=220u ps=242u
+xms1 ep vlim sp vss sg13_lv_nmos w=200u l=0.5u ng=4 ad=38p as=53p pd=202u ps=302u
 xrs1 sp vss vss rsil w=4u l=2u
 
 * side n
@@ -16,7 +16,7 @@ xq2a cn inn en vss npn13G2 Nx=1
 xq2b cn inn en vss npn13G2 Nx=1
 xq2ca cp vref en vss npn13G2 Nx=1
 xq2cb cp vref en vss npn13G2 Nx=1
-xms2 en vlim sn vss sg13_lv_nmos w=200u l=0.5u ng=20 ad=34p as=37p pd=220u ps=242u
+xms2 en vlim sn vss sg13_lv_nmos w=200u l=0.5u ng=4 ad=38p as=53p pd=202u ps=302u
 xrs2 sn vss vss rsil w=4u l=2u
 
 * drive clamp

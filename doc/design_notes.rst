@@ -179,23 +179,37 @@ The quad is the first drawn cell (``layout/core.py``, ``signoff/quad.toml``). It
 
 **C_b's bottom plate loads the bases.** The extraction gives 11 fF from each quad base to vss, where the schematic estimated 3 fF. About 7.5 fF of it is the Metal5 plate of the 26 um C_b over the substrate. On the extracted quad, 6f0 at the cascode input fell from -10.1 to -13.8 dBV at tt. A schematic run with only these base capacitances added lost 2.8 dB, and one with only the collector-side capacitances gained 0.2 dB, so the loss comes through the quadrature network's secondaries, whose inductance was trimmed against the schematic's base load. Turning C_b over moves the same plate to bp and changed nothing (-13.0 dBV). Retrimming lsec from 7.4 to 6.2 nH took back 1.2 dB and brought the quarter-period error from 2.4 to 0.7 degrees. We leave the trim until the pair is drawn, because the pair's collectors load the same network.
 
-The pair is the second drawn cell (``signoff/thg_pair.toml``, picture in ``doc/layout_thg_pair.png``). Its twelve npn13G2 units stand in one row: a dummy, side p's signal and catch units as ABBA, the two clamp diodes at the middle, side n's units as ABBA, and a second dummy. Side n is the mirror image of side p with cp and cn exchanged, so the differential axis runs down the middle of the cell. The collector tracks lie above the row and cross at the middle, so each collector takes the inner track on one side and the outer track on the other. The base tracks lie below (inp on the left, inn on the right, vref across). Each side's source sits under its own emitter rail and is reached by three Metal4 risers, with a one-finger dummy at its outer end, its rsil strip below it and the vss bus at the bottom. The centre-tap capacitor fills the space between the two sources and has its bottom plate on vss, and R_B sits under it beside the stack that takes ct up to the top plate. The kit's nmos PCell leaves every gate finger unconnected, so the script draws a poly bar with contacts below the fingers. The dummies have every terminal on vss, and LVS drops them.
+The pair is the second drawn cell (``signoff/thg_pair.toml``, picture in ``doc/layout_thg_pair.png``). Its twelve npn13G2 units stand in one row: a dummy, side p's signal and catch units as ABBA, the two clamp diodes at the middle, side n's units as ABBA, and a second dummy. Side n is the mirror image of side p with cp and cn exchanged, so the differential axis runs down the middle of the cell. The collector tracks lie above the row and cross at the middle, so each collector takes the inner track on one side and the outer track on the other. The base tracks lie below (inp on the left, inn on the right, vref across). Each side's source (four 50 um fingers) sits under its own emitter rail, with its rsil strip below it and the vss bus at the bottom. Three Metal4 risers come down to its drain bus, which is widened to reach them. The centre-tap capacitor fills the space between the two sources and has its bottom plate on vss, and R_B sits under it beside the stack that takes ct up to the top plate. The kit's nmos PCell leaves every gate finger unconnected, so the script draws a poly bar with contacts below the fingers. The two HBT dummies have every terminal on vss. LVS drops them, but the extracted netlist keeps them as two npn13G2 instances, so every bench simulates them.
 
-The pair's figures come from ``signoff run signoff/thg_pair.toml`` (extracted) and ``signoff sim signoff/thg_pair.toml pair_cell --corner CORNER --schematic``. The bench drives each base with 0.5 V peak from 100 ohm on top of ct, holds vref and vlim at the DAC's typical levels (1.16 and 0.545 V) through resistors, and holds both collectors at 1.4 V. The clamp limits the drive to 0.42 to 0.45 V peak a base.
+The pair's figures come from ``signoff run signoff/thg_pair.toml`` (extracted) and ``signoff sim signoff/thg_pair.toml pair_cell --corner CORNER --schematic``. The bench drives each base with 0.5 V peak from 100 ohm on top of ct, holds vref and vlim at the DAC's typical levels (1.16 and 0.50 V) through resistors, and holds both collectors at 1.4 V. The clamp limits the drive to 0.42 to 0.45 V peak a base.
 
 =========  ==================  ==================
 corner     3f0, schematic      3f0, extracted
 =========  ==================  ==================
-tt         2.805 mA            2.782 mA
-slow_cold  1.927 mA            1.897 mA
-slow_hot   2.041 mA            2.031 mA
-fast_cold  3.965 mA            3.928 mA
+tt         2.788 mA            2.777 mA
+slow_cold  1.903 mA            1.887 mA
+slow_hot   2.045 mA            2.042 mA
+fast_cold  3.918 mA            3.898 mA
 =========  ==================  ==================
 
-The extraction gives 137 fF of wiring in all. Each collector has 3.8 fF to vss and 2.7 fF to the other, each base 2.2 to 2.3 fF to vss and 2.9 fF to the other, and each emitter node 4.8 fF to vss, 11.6 fF to its source node and 5.5 fF to vlim. The two sides agree within 0.1 fF.
+The extraction gives 135 fF of wiring in all. Each collector has 3.8 fF to vss and 2.7 fF to the other, each base 2.2 to 2.3 fF to vss and 2.9 fF to the other, and each emitter node 6.0 fF to vss, 11.4 fF to its source node and 4.9 fF to vlim. The two sides agree within 0.15 fF.
 
-**Interleaved drain and source fingers coupled the emitter node to the source node.** In the first version every drain and source stripe had a Metal2 finger over its whole length, which gave 26.9 fF between ep and sp. Each Metal2 finger now covers only its own half of the stripe, with its vias there, and the coupling is 11.6 fF.
+**Interleaved drain and source fingers coupled the emitter node to the source node.** In the first version every drain and source stripe had a Metal2 finger over its whole length, which gave 26.9 fF between ep and sp. Each Metal2 finger now covers only its own half of the stripe, with its vias there, and the coupling is 11.6 fF (11.4 fF with the present 50 um fingers).
 
-**The extracted sources cost simulation time.** Magic extracts every gate finger as a device of its own, so the two 20-finger sources become 40 PSP instances, and the two NMOS dummies stay in the netlist too. The schematic has two. The core bench (``signoff sim signoff/borsix.toml core --corner tt --at pin=0``) took 238 s of CPU with the extracted pair against 160 s with its schematic, both with the extracted quad. Fewer, longer fingers would give fewer instances, and so would an extraction that merges parallel fingers.
+**The extracted sources cost simulation time.** Magic extracts every gate finger as a device of its own, so the two 20-finger sources (10 um fingers) became 40 PSP instances, and the two one-finger NMOS dummies stayed in the netlist as well. Each instance costs about 10 us a Newton iteration in the core bench's 140 ns run at 2 ps steps, and the bench (``signoff sim signoff/borsix.toml core --corner tt --at pin=0``) took 238 s of CPU with the extracted pair against 160 s with its schematic. The sources now have four 50 um fingers each, with the same 200 um width and 0.5 um length, and the NMOS dummies are gone. DRC does not need them, and with 50 um fingers the outer ends matter little next to the two sources' matching to each other. The extracted pair holds 8 MOS instances instead of 42, and the core bench holds 32 instead of 66. Two back-to-back runs on the same machine gave these figures:
+
+=========================  =====================  ====================
+core bench at tt, 0 dBm    20 fingers a source    4 fingers a source
+=========================  =====================  ====================
+CPU time                   255 s                  188 s
+optimum code               15                     15
+6f0 at the optimum         -1.40 dBm              -1.41 dBm
+quarter-period error       0.20 deg               0.25 deg
+pair current               8.45 mA                8.44 mA
+=========================  =====================  ====================
+
+The pair's cell grew from 2931 to 5641 um^2 (bounding box), because the sources are now 50 um tall. Most of the added area is empty space beside the sources.
+
+**Wider fingers broke the vlim mirror.** PSP gives a 50 um finger about 30% more current than five 10 um fingers at the same gate voltage near threshold (7.44 against 5.63 mA for 200 um at 0.545 V and 0.6 V drain, tt). The DAC's reference for vlim was one 10 um finger, so the redrawn sources would have run a third hot. The reference is now one 50 um finger, 1:4 against each side's source, and its rppd and rsil are five in parallel. The rppd went from 33 to 34.2 um to make up for the lower vlim, which holds each source's current within 0.5% of its old value at all four corners. vlim at tt fell from 0.545 to 0.50 V. The reference leg now draws 1.13 mA instead of 0.23 mA from vdd, which costs 2.3 mW at 2.5 V.
 
 **The pair's wiring moved the core's figures at tt.** On the same core bench, the 6f0 output power at the optimum code fell from 2.42 to 2.01 dBm, and the quarter-period error rose from 13.7 to 14.6 degrees. The optimum stayed at code 14. The collector wiring loads the quadrature network, whose retrim is still open.

@@ -305,7 +305,7 @@ def thg_pair():
     drawing = Drawing("thg_pair")
 
     # sizes as in circuits/thg_pair.spice: sources, degeneration, R_B, centre-tap capacitor
-    source_width, source_length, source_fingers = 200, 0.5, 20
+    source_width, source_length, source_fingers = 200, 0.5, 4
     degeneration_width, degeneration_length = 4, 2
     base_width, base_length = 1, 2
     tap_cap = 20
@@ -396,18 +396,14 @@ def thg_pair():
             drawing.metal(M4, gap - 0.8, drain_top - 1.0, gap + 0.8, emitter[1])
             drawing.stack(M2, M4, gap - 0.8, drain_top - 1.0, gap + 0.8, drain_top)
 
-    # sources under their own rails, each with a one-finger dummy at its outer end
+    # sources under their own rails, the drain bus widened to reach all three risers
     gates = []
     for name, xs in rails.items():
         centre = sum(xs) / len(xs)
-        outward = -1 if centre < 0 else 1
         drain, source, gate, span = nmos(drawing, centre, source_y, source_width, source_length, source_fingers)
         gates.append(span)
-
-        dummy_centre = (span[0] - 0.34 if outward < 0 else span[1] + 0.34) + outward * (0.4 + 0.59)
-        _, _, dummy_gate, dummy_span = nmos(drawing, dummy_centre, source_y, finger, source_length, 1)
-        drawing.metal(M2, dummy_span[0] - 0.34, vss_bus[0], dummy_span[1] + 0.34, drain[1])
-        drawing.vias(M1, dummy_span[0], dummy_gate[0], dummy_span[1], dummy_gate[1])
+        gaps = [(a + b) / 2 for a, b in zip(xs[:-1], xs[1:])]
+        drawing.metal(M2, gaps[0] - 0.8, drain[0], gaps[-1] + 0.8, drain[1])
 
         bottom, top = rsil(drawing, centre - degeneration_width / 2, strip_y, degeneration_width, degeneration_length)
         drawing.metal(M1, top[0], top[1], top[2], source[1])
@@ -437,7 +433,8 @@ def thg_pair():
     # centre-tap capacitor between the sources, its bottom plate on vss
     top_plate, bottom_plate = mim(drawing, -tap_cap / 2, vref_track[0] - 1.2 - tap_cap, tap_cap, tap_cap)
     drawing.stack(M2, M5, -13.7, vss_bus[0], -12.3, vss_bus[1])
-    drawing.metal(M5, -13.7, vss_bus[0], bottom_plate[0] + 0.5, vss_bus[1])
+    drawing.metal(M5, -13.7, vss_bus[0], -12.3, bottom_plate[1] + 1.4)
+    drawing.metal(M5, -13.7, bottom_plate[1], bottom_plate[0] + 0.5, bottom_plate[1] + 1.4)
 
     # R_B beside the stack that takes ct up to the top plate
     stack = (-1.05, bottom_plate[1] - 2.7, 1.05, bottom_plate[1] - 0.6)

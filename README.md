@@ -50,19 +50,19 @@ The switching quad is drawn by `layout/core.py` from the kit's fixed npn13G2 cel
 
 On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes).
 
-The third-harmonic pair is drawn by the same script. Its eight signal and catch units stand in one row, side p's as ABBA and side n's as its mirror image, with the clamp diodes at the middle and a dummy at each end. The collector tracks cross at the middle so that cp and cn see the same wiring. Each side's NMOS source (kit nmos PCell, with a one-finger dummy at its outer end) and its rsil strip sit under its own emitter rail, and the centre-tap capacitor and R_B sit between the sources. `signoff/thg_pair.toml` passes (`signoff run signoff/thg_pair.toml`, SIGNOFF PASS), and `signoff/borsix.toml` simulates its extracted netlist.
+The third-harmonic pair is drawn by the same script. Its eight signal and catch units stand in one row, side p's as ABBA and side n's as its mirror image, with the clamp diodes at the middle and a dummy at each end. The collector tracks cross at the middle so that cp and cn see the same wiring. Each side's NMOS source (kit nmos PCell, four 50 um fingers) and its rsil strip sit under its own emitter rail, and the centre-tap capacitor and R_B sit between the sources. `signoff/thg_pair.toml` passes (`signoff run signoff/thg_pair.toml`, SIGNOFF PASS), and `signoff/borsix.toml` simulates its extracted netlist.
 
 | figure | value |
 |---|---|
-| area (bounding box) | 2931 um^2 |
+| area (bounding box) | 5641 um^2 |
 | DRC (kit deck) | no violation |
 | LVS | 16 devices and 9 ports match |
-| wiring capacitance, extracted | 137.4 fF |
-| 3f0 of the pair alone (`benches/pair_cell.sp`), worst corner | 1.90 mA at slow_cold, against at least 1.72 mA |
+| wiring capacitance, extracted | 135.5 fF |
+| 3f0 of the pair alone (`benches/pair_cell.sp`), worst corner | 1.89 mA at slow_cold, against at least 1.72 mA |
 
 ![pair layout](doc/layout_thg_pair.png)
 
-On the extracted pair and quad the core bench at tt gives 0.4 dB less 6f0 at the load than with the pair's schematic, and it takes half as long again, because Magic extracts each of the sources' 40 gate fingers as a device of its own. The output stage is not drawn yet.
+On the extracted pair and quad the core bench at tt gives about 0.4 dB less 6f0 at the load than with the pair's schematic. Magic extracts every gate finger as a device of its own, so the sources have four long fingers each, and the core bench took 188 CPU seconds against 255 s with 20 fingers a source. The output stage is not drawn yet.
 
 ## Commands
 
