@@ -445,6 +445,7 @@ def thg_pair():
     drawing.metal(M1, stack[2], ct[1], ct[2], ct[3])
     drawing.metal(M1, vbias[0], vbias[1] - 1.0, vbias[2], vbias[3])
     drawing.label(M1, "vbias", (vbias[0] + vbias[2]) / 2, vbias[1] - 0.5)
+    drawing.write()
 
 
 # output stage
