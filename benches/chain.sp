@@ -35,8 +35,7 @@ rload rf_out_p rf_out_n 100
 .save v(xdut.xquad.qbp) v(xdut.xquad.qbn) v(xdut.ep) v(xdut.en) v(xdut.qoutp) v(xdut.qoutn)
 .save v(xdut.vbias) v(xdut.vdet) v(xdut.vref) v(xdut.xdetector.vcf)
 .save v(xdut.xoutput.c7) v(xdut.xoutput.c8) v(xdut.xoutput.e7_1) v(xdut.xoutput.e8_1) v(xdut.xoutput.b7) v(xdut.xoutput.b8) v(xdut.xoutput.vcas)
-.save @q.xdut.xpair.xq1a.qnpn13g2[ic] @q.xdut.xpair.xq1b.qnpn13g2[ic] @q.xdut.xpair.xq1ca.qnpn13g2[ic] @q.xdut.xpair.xq1cb.qnpn13g2[ic]
-.save @q.xdut.xpair.xq2a.qnpn13g2[ic] @q.xdut.xpair.xq2b.qnpn13g2[ic] @q.xdut.xpair.xq2ca.qnpn13g2[ic] @q.xdut.xpair.xq2cb.qnpn13g2[ic]
+.save v(xdut.xquadrature.wp) v(xdut.xquadrature.wn)
 
 * Trapezoidal steps of at most 2 ps hold 6f0 within 0.1 dB of a 0.5 ps gear run,
 * where gear at 2 ps damps it by 2.4 dB.

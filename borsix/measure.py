@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 LOAD_OHM = 100.0
+# dc resistance of each winding that carries the pair's current in the quadrature model (rdc)
+WINDING_OHM = 0.5
 PORT_OHM = 50.0
 ORDERS = range(1, 9)
 MAIN_ORDER = 6
@@ -177,7 +179,9 @@ def device_voltages(record, f0, start, periods):
     keep = (time >= start) & (time <= start + periods / f0)
 
     def node(name):
-        return vector(record, f"v(xdut.{name})")[keep]
+        # the load's nodes are the deck's own, the rest sit inside the block
+        full = name if name.startswith("rf_out") else f"xdut.{name}"
+        return vector(record, f"v({full})")[keep]
 
     # in a Gilbert quad every collector meets both emitter nodes and both bases;
     # the pair's catch devices cross their collectors to the other side
@@ -233,9 +237,11 @@ def chain(folder):
     code = sum(1 << bit for bit, high in enumerate(bits) if high)
     vce_min, vce_peak, vbc = device_voltages(record, f0, after, periods)
 
-    # mean collector current of every unit of the pair, signal and catch
-    units = [f"i(@q.xdut.xpair.xq{side}{kind}{unit}.qnpn13g2[ic])" for side in "12" for kind in ("", "c") for unit in "ab"]
-    unit_ma = [1e3 * np.sum(vector(record, name)[keep] * weights) / np.sum(weights) for name in units]
+    # The pair's dc current, read across the quadrature model's windings. Each side's
+    # source feeds two signal and two catch units, so no unit's mean can exceed half
+    # of its side's current, which is a quarter of the pair's.
+    drops = [vector(record, f"v(xdut.e{side})") - vector(record, f"v(xdut.xquadrature.w{side})") for side in "pn"]
+    pair_ma = sum(1e3 * np.sum(drop[keep] * weights) / np.sum(weights) for drop in drops) / WINDING_OHM
 
     figures = {
         "pout6_dbm": trimmed[MAIN_ORDER],
@@ -248,8 +254,8 @@ def chain(folder):
         "vce_dc_min_v": vce_min,
         "vce_peak_max_v": vce_peak,
         "vbc_fwd_max_v": vbc,
-        "ic_emitter_max_ma": max(unit_ma),
-        "pair_ma": sum(unit_ma),
+        "ic_emitter_max_ma": pair_ma / 4,
+        "pair_ma": pair_ma,
         "vdet_v": float(np.mean(vector(record, "v(xdut.vdet)")[keep])),
         "spur_dbc": spur_level(time, output, f0, after, periods),
     }

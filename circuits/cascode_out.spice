@@ -2,10 +2,9 @@
 
 .subckt cascode_out inp inn outp outn vdd vss
 
-* input coupling and loading
+* input coupling
 xcinp inp b7 cap_cmim w=16u l=16u
 xcinn inn b8 cap_cmim w=16u l=16u
-xrin b7 b8 vss rppd w=0.6u l=2u           $ about 1 kohm, holds the interstage's loaded Q under 5
 
 * bias stack
 * One branch of about 1 mA sets the mirror and the cascode bases. Q7's current follows the reference

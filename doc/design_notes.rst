@@ -50,6 +50,8 @@ The pair was rebuilt as two current-steering pairs with catch devices and NMOS s
 
 **6f0 at slow_hot is 8 dB under tt.** A fixed-code run (code 15) split the loss at slow_hot (-9.3 dBm against -1.0 dBm at tt) as follows: the pair's current is 20% lower (2 dB, its reference follows the supply and the rppd corner), the quad converts 3f0 to 6f0 2.9 dB worse (its steering is 30% lower and Vt 19% higher), the interstage sits 1.1 dB off tune and the output stage and tank lose 2.4 dB. Runs with one corner parameter at a time at 27 C put 3.7 dB on the HBT corner alone, 1.6 dB on the MIM corner, 2.7 dB on the temperature and 0.7 dB on the low supply. A stronger steering (secondary at 12 nH) and a lighter load on the interstage (1 kohm across the cascode's bases instead of 590 ohm) gained 1 to 3 dB at every corner but widened the band-edge loss at the cap corners to 4.0 to 4.4 dB. 30% more pair current gained about 1 dB more. This is open.
 
+**The drawn output stage cost 3.5 dB at tt, and 4f0 reached 15 dBc at the load.** With the pair, the quad and the output stage all extracted, the chain at tt gave -4.65 dBm of 6f0 and a worst harmonic of 15.0 dBc (4f0), against -1.0 dBm in the fixed-code run with the schematic stage. The 1 kohm across the cascode's bases loaded the interstage for the band edges. Without it (fixed-code run, schematic stage) 6f0 rises by 1.6 dB at tt and 1.0 dB at slow_hot, and 4f0 at the load falls from -19.8 to -21.6 dBc at tt. The resistor was removed, and the band-edge loss at the cap corners now exceeds the 3.5 dB budget; the locked rows at 24 GHz come first. At slow_hot 4f0 still reaches the load at -13.3 dBc, because the quad leaves 4f0 only 6.8 dB under 6f0 there and the 16 GHz trap sits off tune.
+
 Output stage, balun and detector
 --------------------------------
 

@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was shown
    * - 2
      - A linear current DAC into a diode gives steps from 7.4 mV at code 3 to 0.9 mV at code 28, so near a broad optimum one code moves 6f0 by 0.005 dB and a 2 mV offset sends the search astray.
      - high
-     - Equal voltage per code: a binary current into a diode replica with a dominant series resistor, 3.5 to 4.2 mV per code at tt, ratio 1.2.
+     - Equal voltage per code: binary NMOS sinks, all copies of one unit, pull ``vbias`` down a poly resistor leg that is a copy of the ``vref`` leg, about 5.7 mV per code at tt, ratio 1.05.
      - ``dac``: row ``dac_steps`` (step ratio at most 1.5). The step's size in dB per code belongs to the model bench, which is not built yet.
    * - 3
      - The old offset rule admitted an offset that ends the search two codes off at most optimum positions.
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was shown
    * - 4
      - HBT self-heating (about 5 ns) spans the sampling window, so a comparison after a jump sees a quarter of the intended difference.
      - high
-     - The first reading settles 10 ns after its jump. The bias replica is a diode-connected Nx=2 device like one side of the pair, so its heating moves ``vbias`` against the pair's.
+     - The first reading settles 10 ns after its jump. With the steering pair the sources fix the current, so a code step moves only the duty and the pair's heating barely changes; the bench reads the settling from the pair's own 3f0.
      - ``bias_step``: row ``bias_settling`` (residual at most 0.1 code 10 ns after an 8-code jump, self-heating on).
    * - 5
      - At slow_cold and 1.14 V a transmission gate has a dead zone near 0.55 V and an NMOS-input latch sits at threshold.
@@ -51,4 +51,124 @@ The plan was reviewed before any circuit was drawn. Each finding below was shown
      - A second-order all-pass is a quarter-period delay only at f0 and 3f0. The 5f0 and 7f0 of the square pair current land at the wrong phase, and 6f0 falls 10 dB.
      - high
      - The pair's current flows through an integrating capacitor to the quad's emitters, and coupled secondaries copy its voltage to the quad's bases, so the crossings sit a quarter period after the current's whatever the capacitance.
-     - ``core``: row ``quad_quarter`` (at most 3 degrees), with 6f0 printed against an ideal quarter-period delay in the same bench.
+     - ``core``: row ``quad_quarter`` (at most 3 degrees at the optimum code, every corner) and ``quad_quarter_power`` (tt at -6 and +6 dBm).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a whole, and the pair was characterised alone on the kit's card to find where its second 3f0 maximum lies at 4 GHz. Findings 9 to 26 came out of that reading, two further reviews of the changed plan and the first clean-clone run. Three more cases came from a second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Bench and row
+   * - 9
+     - The search settled at code 31 at every corner, because the voltage-biased pair's maximum lay above the DAC's range and beyond the kit's 3.5 mA per emitter.
+     - high
+     - Each side of the pair is a current-steering pair over its own NMOS source, with a catch device whose base sits at ``vref`` and whose collector crosses to the other side. The code sets the duty, and the maximum sits near ``vbias`` = ``vref``, which the DAC tracks.
+     - ``core``: rows ``core_optimum`` (codes 3 to 28) and ``core_maxima`` (one) at every corner, ``core_optimum_power`` and ``core_maxima_power`` at -6 and +6 dBm. ``chain``: ``chain_code`` (1 to 30), ``chain_pair_current``.
+   * - 10
+     - A maximum of 30 dB per V squared made the readings one and two codes away differ by 40 uV.
+     - high
+     - The pair's duty gives a sharper maximum, but the clamp that holds the drive over input power flattens it again (0.005 to 0.02 dB one code away). It stays open with the ``search`` row.
+     - ``model``: locked row ``search`` (not built yet). ``core``: ``drop1_db`` printed.
+   * - 11
+     - 6f0 spread 23 dB over the corners.
+     - high
+     - The search now compensates the duty, and the cascode's current holds within 3% over temperature. The quad's conversion and the HBT corner still leave about 15 dB (listed).
+     - ``chain``: locked rows ``pout6`` and ``pout6_band`` at every corner.
+   * - 12
+     - One CI run cost 378 CPU minutes.
+     - high
+     - Level shifters dropped (NMOS sinks at ``vddl``), kit inverters instead of buffers on the code lines, the sampler's gates cut, the sources drawn with four fingers.
+     - CPU time of every bench in the README.
+   * - 13
+     - An oscillation away from the harmonics would pass every row.
+     - medium
+     - The chain's post reads the power outside the bins of n f0 (n = 0 to 10).
+     - ``chain``: ``chain_spur`` (at most -40 dBc) at every corner.
+   * - 14
+     - The balun's imbalance was calibrated on a stand-in load.
+     - medium
+     - The balun bench drives the pair at code 16 from its own DAC at 0 dBm and reads the imbalance at the bases; the model's maps were fitted on that bench.
+     - ``balun``: rows ``balun_amplitude`` and ``balun_phase``.
+   * - 15
+     - The comparator's offset was set by the latch (0.3 to 12 mV over 8 samples).
+     - high
+     - A preamplifier ahead of the latch.
+     - ``comparator``: ``comparator_offset`` over 8 samples.
+   * - 16
+     - The cascode's voltages were not checked in the chain.
+     - medium
+     - ``chain_vce_peak`` covers every npn13G2 of the signal path and the detector; the cascode's bases sit 360 ohm from ac ground at dc.
+     - ``chain``: ``chain_vce_peak``, ``chain_vbc``. ``cascode``: ``cascode_vce_peak``, ``cascode_vce_low``, ``cascode_vce_high``.
+   * - 17
+     - No voltage-biased point met the current rule.
+     - high
+     - The steering pair of finding 9 (its sources bound the current at every code).
+     - As finding 9.
+   * - 18
+     - The output stage was compressed at its target.
+     - high
+     - About 10 mA a side with per-unit degeneration.
+     - ``cascode``: ``cascode_compression`` (at most 0.5 dB) at every corner.
+   * - 19
+     - The step rule admitted two-code misses.
+     - medium
+     - The comparison error is held under 2 k d squared, not 3 k d squared.
+     - ``comparator_offset``; locked ``search`` (not built yet).
+   * - 20
+     - A search without the LO drove the pair to twice the rated current.
+     - high
+     - The sources bound the pair's current at every code.
+     - ``chain``: ``chain_pair_current_lo_off`` (LO off during the search).
+   * - 21
+     - The named CPU levers did not close the budget.
+     - medium
+     - MOS count cut as in finding 12; the extraction's finger count cut.
+     - CPU time in the README.
+   * - 22
+     - Bare current sources saturated every cycle and spiked the current.
+     - high
+     - Catch devices take the current in the off half-wave, so the sources never saturate.
+     - ``core`` and ``chain`` rows as finding 9; ``thg_pair``'s own row on 3f0.
+   * - 23
+     - At +6 dBm the maximum flattened to 25 dB per V squared.
+     - high
+     - Antiparallel diodes across the bases hold the drive near 0.47 V a base from 0 dBm up, and the balun delivers about 3 dB more so that -6 dBm still switches.
+     - ``core``: ``core_maxima_power`` at -6 and +6 dBm.
+   * - 24
+     - ``chain_vbc`` could not close at slow_cold with the first drive.
+     - high
+     - The quad's bases sit 0.2 V under ``vdd`` and ``vref`` is one Vbe plus 0.3 V. At slow_cold the base peaks still reach about 0.5 V over the collectors (listed).
+     - ``chain``: ``chain_vbc`` at every corner.
+   * - 25
+     - The quad's quarter period moved with input power.
+     - high
+     - Catch devices remove the spike; a series poly resistor in each steering path sets the delay.
+     - ``core``: ``quad_quarter`` and ``quad_quarter_power``.
+   * - 26
+     - Nothing bounded current or level at fast_cold.
+     - high
+     - Sources bound the pair's current, the cascode's density holds over temperature.
+     - ``chain``: ``chain_vdet`` (0.15 to 0.35 V) at every corner; DC power printed at every corner.
+   * - R1
+     - Rows that must hold on the extracted core were signed off on the schematic.
+     - high
+     - The pair, the quad and the output stage are drawn, each with its own configuration of kind analog, and every bench of the main configuration simulates their extracted netlists.
+     - ``signoff/thg_pair.toml``, ``signoff/quad.toml``, ``signoff/cascode_out.toml``; every chain row.
+   * - R2
+     - A search starting beyond a null can climb the wrong lobe.
+     - high
+     - The DAC's span stays inside the nulls: one maximum over codes 0 to 31 at every corner and at -6 and +6 dBm.
+     - ``core``: ``core_maxima`` and ``core_maxima_power``.
+   * - R3
+     - The 22 and 26 GHz budget understated the tanks' loss.
+     - medium
+     - 3.5 dB budgeted for the tanks, interstage loaded Q under 5, traps at 8 and 16 GHz.
+     - ``cascode``: ``cascode_band``; ``chain``: ``pout6_band``.

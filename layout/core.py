@@ -589,13 +589,6 @@ def cascode_out():
     # ground spine on TopMetal1 between the rails
     drawing.metal(TM1, -1.5, -60, 1.5, rail[1])
 
-    # across the bases, in the gap at the middle of the lower emitter row
-    p_head, n_head = rotated(0.6, 2, 1.0, -resistor_top - 1.2)
-    for head, depths in ((p_head, near_b), (n_head, far_b)):
-        low, high = span(-1, depths)
-        drawing.metal(M2, head[0], head[1], head[2], high)
-        drawing.vias(M1, *head)
-        drawing.vias(M2, head[0], low, head[2], high)
 
     # input capacitors outside the b risers, the bottom plates on the bases
     for side, name in ((-1, "inp"), (1, "inn")):

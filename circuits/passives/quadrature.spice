@@ -1,5 +1,5 @@
 * quadrature: quad drive network, lumped model at 4 GHz
-.subckt quadrature cp cn ep en bp bn cint=34u ldc=8.2n lsec=12n kc=0.8 qind=10 fcal=4g
+.subckt quadrature cp cn ep en bp bn cint=34u ldc=8.2n lsec=12n kc=0.8 qind=10 fcal=4g rdc=0.5
 
 * integrating tail element
 * The pair's collector current is forced through cint (1.7 pF), so the voltage across it
@@ -9,10 +9,13 @@
 xcip cp ep cap_cmim w={cint} l={cint}
 xcin cn en cap_cmim w={cint} l={cint}
 
-* dc path, Q 10 loss at f0 in parallel
-ldp cp ep {ldc}
+* dc path, Q 10 loss at f0 in parallel, winding dc resistance in series
+* The chain reads the pair's current from the drop across rdc.
+ldp cp wp {ldc}
+rdcp wp ep {rdc}
 rldp cp ep {qind*6.2832*fcal*ldc}
-ldn cn en {ldc}
+ldn cn wn {ldc}
+rdcn wn en {rdc}
 rldn cn en {qind*6.2832*fcal*ldc}
 
 * steering windings
