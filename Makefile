@@ -7,7 +7,7 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout chain test pytest signoff cases clean loop
+.PHONY: all setup rtl layout chain test pytest signoff cases clean
 
 all: chain
 
@@ -32,8 +32,11 @@ layout:
 	$(KLAYOUT_PYTHON) layout/core.py
 
 # the whole chain at typical: one run at 4 GHz, balanced, no mismatch
+# A missed row is printed and left to make test; a run that gave no figures fails.
 chain: setup rtl layout
-	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt --samples 0 --at fin=4e9 --at bal_db=0 --at bal_deg=0
+	@mkdir -p $(BUILD)
+	$(SIGNOFF) sim signoff/borsix.toml chain --corner tt --samples 0 --at fin=4e9 --at bal_db=0 --at bal_deg=0 --at lo=1 | tee $(BUILD)/chain.log
+	@! grep -q "not measured" $(BUILD)/chain.log
 
 # measurement tests, then sign-off
 pytest: setup
@@ -52,9 +55,3 @@ cases:
 
 clean:
 	rm -rf $(BUILD)
-
-# the loop alone around a known optimum, outside sign-off
-loop: setup rtl layout
-	@mkdir -p $(BUILD)/dev
-	{ cat signoff/borsix.toml; printf '\n[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n'; } > $(BUILD)/dev/loop.toml
-	$(SIGNOFF) sim $(BUILD)/dev/loop.toml loop --corner tt
