@@ -7,7 +7,7 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout chain test pytest signoff cases clean loop
+.PHONY: all setup rtl layout chain test pytest signoff cases clean loop crossings
 
 all: chain
 
@@ -58,3 +58,9 @@ loop: setup rtl layout
 	@mkdir -p $(BUILD)/dev
 	{ cat signoff/borsix.toml; printf '\n[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n'; } > $(BUILD)/dev/loop.toml
 	$(SIGNOFF) sim $(BUILD)/dev/loop.toml loop --corner tt
+
+# each block's shortest bench once at the crossing corners, outside sign-off; about an hour on two cores
+crossings: setup layout
+	rm -rf $(BUILD)/crossings
+	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py --corners fast_hot_low,passives_slow --benches core
