@@ -59,7 +59,7 @@ loop: setup rtl layout
 	{ cat signoff/borsix.toml; printf '\n[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n'; } > $(BUILD)/dev/loop.toml
 	$(SIGNOFF) sim $(BUILD)/dev/loop.toml loop --corner tt
 
-# each block's shortest bench once at the crossing corners, outside sign-off; about an hour on two cores
+# each block's shortest bench once at the crossing corners, outside sign-off; about half an hour on two cores
 crossings: setup layout
 	rm -rf $(BUILD)/crossings
 	$(PYTHON) benches/crossings.py

@@ -78,7 +78,7 @@ def cell_sections(text):
 def write_config():
     text = Path("signoff/borsix.toml").read_text()
 
-    # one ngspice thread for the decks that do not set it themselves
+    # one ngspice thread per run, whatever the deck sets
     text, count = re.subn(r'(?m)^(\[spice\]\noptions = .*\n)', r'\1init = ["set num_threads=1"]\n', text)
     if count != 1:
         sys.exit("crossings: no [spice] table with options in signoff/borsix.toml")
