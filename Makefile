@@ -7,7 +7,7 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout chain test pytest signoff cases clean
+.PHONY: all setup rtl layout chain test pytest signoff cases clean crossings
 
 all: chain
 
@@ -55,3 +55,9 @@ cases:
 
 clean:
 	rm -rf $(BUILD)
+
+# each block's shortest bench once at the crossing corners, outside sign-off; about half an hour on two cores
+crossings: setup layout
+	rm -rf $(BUILD)/crossings
+	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py --corners fast_hot_low,passives_slow --benches core
