@@ -5,11 +5,12 @@ vlog vddl 0 {vddl}
 vsup vdd 0 {vdd}
 
 * Clock, sel_a and sel_b through kit buffers, 20 ps source edges
-* A first sel_b pulse brings hold_b near vdet, as the previous step would.
-* The clock starts high, so the latch sits in reset at the operating point.
+* sel_a is high from the start, so both holds track and the offset store is
+* shorted at the operating point, as after a previous step. A floating hold
+* would start from an arbitrary operating point.
 vclk clk_src 0 pulse({vddl} 0 5n 20p 20p 4.98n 10n)
-vsela sela_src 0 pwl(0 0 10.05n 0 10.07n {vddl} 20.05n {vddl} 20.07n 0 30.05n 0 30.07n {vddl} 40.05n {vddl} 40.07n 0)
-vselb selb_src 0 pwl(0 {vddl} 10.05n {vddl} 10.07n 0 20.05n 0 20.07n {vddl} 30.05n {vddl} 30.07n 0 40.05n 0 40.07n {vddl} 50.05n {vddl} 50.07n 0)
+vsela sela_src 0 pwl(0 {vddl} 20.05n {vddl} 20.07n 0 30.05n 0 30.07n {vddl} 40.05n {vddl} 40.07n 0)
+vselb selb_src 0 pwl(0 0 20.05n 0 20.07n {vddl} 30.05n {vddl} 30.07n 0 40.05n 0 40.07n {vddl} 50.05n {vddl} 50.07n 0)
 xbuf_clk clk clk_src vddl 0 sg13g2_buf_1
 xbuf_sela sel_a sela_src vddl 0 sg13g2_buf_1
 xbuf_selb sel_b selb_src vddl 0 sg13g2_buf_1
@@ -50,14 +51,15 @@ let trip = ($low + $high) / 2
 let offset_mv = 1000 * abs(trip)
 echo "offset_mv = $&offset_mv"
 
-* resolution: a large negative difference, then 0.5 mV above the trip point
-let first = trip - 5e-3
-let second = trip + 0.5e-3
+* resolution: a large positive difference, then 0.5 mV below the trip point
+* dout rests high while the latch is reset, so only a decision for A moves it.
+let first = trip + 5e-3
+let second = trip - 0.5e-3
 alter vfirst dc = $&first
 alter vsecond dc = $&second
 tran 10p 51n
 meas tran t_strobe when v(xdut.strobe_n)=0.6 fall=1 from=40n
-meas tran t_out when v(dout)=0.6 rise=1 from=40n
+meas tran t_out when v(dout)=0.6 fall=1 from=40n
 let resolve_ns = (t_out - t_strobe) * 1e9
 echo "resolve_ns = $&resolve_ns"
 destroy all

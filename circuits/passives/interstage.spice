@@ -1,6 +1,6 @@
 * Interstage tank at 6f0 between the quad and the cascode, lumped model
 
-.subckt interstage outp outn vdd lhalf=1.67n kct=0.8 ctw=2.65u ltrap2=3n ctrap2w=9.2u ltrap4=4.5n ctrap4w=3.8u
+.subckt interstage outp outn vdd lhalf=1.67n kct=0.8 ctw=2.2u ltrap2=3n ctrap2w=9.2u ltrap4=4.5n ctrap4w=3.8u
 + qind=10 fres=24g
 
 * centre-tapped feed, 2 lhalf (1 + kct) differential, Q 10 at 24 GHz as a series loss

@@ -15,5 +15,5 @@ rt2 t2 outn {6.2832*fres*lhalf/qind}
 kt lt1 lt2 {khalf}
 
 * tuning
-xct outp outn cap_cmim w=10.55u l=10.55u      $ 175 fF
+xct outp outn cap_cmim w=10.2u l=10.2u      $ 163 fF, centres the band at typical with the drawn output stage
 .ends tank
