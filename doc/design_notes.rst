@@ -52,6 +52,10 @@ The pair was rebuilt as two current-steering pairs with catch devices and NMOS s
 
 **The drawn output stage cost 3.5 dB at tt, and 4f0 reached 15 dBc at the load.** With the pair, the quad and the output stage all extracted, the chain at tt gave -4.65 dBm of 6f0 and a worst harmonic of 15.0 dBc (4f0), against -1.0 dBm in the fixed-code run with the schematic stage. The 1 kohm across the cascode's bases loaded the interstage for the band edges. Without it (fixed-code run, schematic stage) 6f0 rises by 1.6 dB at tt and 1.0 dB at slow_hot, and 4f0 at the load falls from -19.8 to -21.6 dBc at tt. The resistor was removed, and the band-edge loss at the cap corners now exceeds the 3.5 dB budget; the locked rows at 24 GHz come first. At slow_hot 4f0 still reaches the load at -13.3 dBc, because the quad leaves 4f0 only 6.8 dB under 6f0 there and the 16 GHz trap sits off tune.
 
+**Probes of the pair's units vanished on the extracted netlist.** The chain first read each pair unit's collector current from its device (``@q...[ic]``). The extraction renumbers the units, ngspice then had no such vector, and a missing vector in the save list voided the whole record after ten CPU minutes. The quadrature model's windings now carry their dc resistance (0.5 ohm), and the chain reads the pair's current from the drop across it. A unit's mean current is then bounded by half of its side's current, which is the figure the row holds.
+
+**The drawn output stage tilted the band.** With the 1 kohm across the cascode's bases removed, the output (cascode bench, extracted stage, tt) was 3.1 dB up at 22 GHz and 5.0 dB down at 26 GHz against 24 GHz. A 6% smaller output tank capacitor and a smaller interstage capacitor (2.2 um instead of 2.65 um) moved the peak back to 24 GHz at tt (22 GHz level with 24 GHz) and raised 6f0 at 24 GHz by 1.7 dB, but the 26 GHz edge stays 5 dB down and fast_cold now compresses by 1.35 dB.
+
 Output stage, balun and detector
 --------------------------------
 
@@ -184,6 +188,8 @@ Bias loop
 **A clocked or current-source tail coupled one hold into the other.** A clocked tail lifted both holds by 0.3 V at the strobe, and a current-source tail let 25% of switch B's charge land on the held A reading. The input pair's sources now sit on vddl. The price is little gain ahead of the latch, so the latch's own mismatch sets the offset (0.3 to 12 mV over 8 samples). A preamplifier with a gain near 10 is the planned fix.
 
 **The output SR latch gave hysteresis.** Its load depended on its state, which favoured the previous decision by more than 5 mV. Equal inverters now isolate the StrongARM from a NAND latch.
+
+**The latch set the comparator's offset.** With the input pair's sources on ``vddl`` and no tail, the StrongARM gave 0.3 to 12 mV of offset over 8 mismatch samples (``comparator`` at tt), because the pair gave little gain ahead of the latch's own mismatch. A PMOS preamplifier (gain about 6 at tt) now drives the latch through coupling capacitors whose far ends are shorted while ``sel_a`` is high. Both holds track the same reading then (switch B closes with ``sel_a`` or the clock), so the capacitors store the preamplifier's offset, and the short opens on the edge that opens A. Half-size dummy switches on the complementary gates take up each switch's charge. The preamplifier sits between the holds and the latch, so the latch's current-source tail no longer couples into the holds as it did in the first cut. The iterations that led here were run in scratch decks outside the project, and their figures are not recorded.
 
 Layout
 ------
