@@ -1,94 +1,95 @@
 # Borsix
 
-Borsix is a hard IP block for IHP SG13G2 that multiplies a 4 GHz, 0 dBm LO by six and delivers 24 GHz into a 100 ohm differential load. One sits in each transmit channel of a four-channel 24 GHz radar transmitter that distributes its LO at 4 GHz. A single bootstrapped Gilbert cell does the whole multiplication: the npn13G2 pair clips into a near-square current rich in 3f0, and the quad, steered a quarter period later from the same current, self-mixes 3f0 into 6f0. A 5-bit bias code for the pair is searched at power-up by a peak detector, a sampled comparator and a small SystemVerilog state machine.
+Borsix is a hard IP block for IHP SG13G2 that multiplies a 4 GHz, 0 dBm LO by six and delivers 24 GHz into a 100 ohm differential load. One sits in each transmit channel of a four-channel 24 GHz radar transmitter that distributes its LO at 4 GHz. A single bootstrapped Gilbert cell does the whole multiplication. Each side of the npn13G2 pair is a current-steering pair of its own, a signal device and a catch device over an NMOS source, so the pair's current is a square wave whose duty the bias sets against a reference. At 50% duty its third harmonic peaks (the pair's second 3f0 maximum). The quad, steered a quarter period later from the same current, self-mixes 3f0 into 6f0. A 5-bit bias code is searched at power-up by a peak detector, a sampled comparator and a small SystemVerilog state machine.
 
 ```
 rf_in 50 ohm -> balun -> thg_pair -> quadrature -> quad -> interstage -> cascode_out -> tank -> rf_out_p/n (100 ohm)
-                  ^ ct      ^ vbias                                                            |
+                  ^ ct      ^ vbias, vref, vlim                                                |
                   |         |                                                                  v
                   +-------- bias_dac <- code[4:0] <- search (SV) <- dout <- samp_comp <- vdet <- peak_det
 ```
 
-This is the first cut: every block is schematic (hand-written SPICE on the PDK's devices), and the whole chain is shown working at typical with its own search in the loop. Of the drawn core, the switching quad and the output stage are drawn so far (see Drawn core below).
+The pair, the quad and the output stage are drawn (`layout/core.py`), and every bench simulates their extracted netlists (capacitance only). The bias DAC, the detector, the comparator and the kit cells between the logic and the analog blocks are schematic, and the balun, the quadrature network and the two tanks are lumped models.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by the chain bench (`benches/chain.sp`) and the block benches under `signoff run signoff/borsix.toml` in a clean-clone `.ci/run` on 2026-12-20. The chain runs the whole circuit with its search: every analog block as transistors, the search logic in Icarus through `d_cosim`, kit standard cells between them.
+The figures below come from the clean-clone `.ci/run` of 2026-12-21 (commit af41603), with an empty HOME, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 6f0 output after the search (dBm) | at least -4 | +4.2 | -2.1 | **-10.9** | +12.1 |
-| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | -1.8 / -3.3 | -0.4 / **-10.4** | **-9.5 / -18.2** | +7.3 / +11.3 |
-| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 29.9 | 28.3 | 20.5 | 27.1 |
-| worst harmonic before the search, code 16 (dBc) | reported | 26.3 | 25.5 | 17.2 | 23.4 |
-| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **14.4** to 29.4 | | | |
-| input return loss at 4 GHz (dB) | at least 10 | 39.6 | | | |
-| DC power, both supplies (mW) | at most 95 | 91.2 | | | |
-| settled code | | 31 | 31 | 31 | 31 |
+| 6f0 output after the search (dBm) | at least -4 | -2.3 | **-9.2** | **-14.7** | +5.7 |
+| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | +1.3 / **-9.2** | -4.2 / **-14.5** | -6.6 / **-20.6** | +7.5 / +1.5 |
+| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | **17.5** | **9.8** | **7.3** | **18.7** |
+| worst harmonic before the search, code 16 (dBc) | reported | 17.6 | 12.9 | 10.4 | 18.7 |
+| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **14.0 to 17.9** |  |  |  |
+| input return loss at 4 GHz (dB) | at least 10 | 14.2 |  |  |  |
+| DC power, both supplies (mW) | at most 95 (tt) | 84.9 | 66.3 | 62.5 | 117.1 |
+| settled code | 1 to 30 | 17 | **31** | **31** | 17 |
+| settled code, LO off during the search |  | 31 | 31 | 31 | 31 |
+| largest mean current a pair unit can carry, LO on / off (mA) | at most 3.5 | 2.11 / 2.12 | 1.80 / 1.76 | 1.73 / 1.72 | 2.60 / 2.59 |
+| detector level at the settled code (V) | 0.15 to 0.35 | 0.206 | **0.140** | **0.118** | **0.424** |
+| output outside the n f0 bins (dBc) | at most -40 | -62.6 | -62.8 | -64.7 | -62.8 |
+| largest forward Vbc, pair, quad and output stage (V) | at most 0.3 | **0.34** | **0.62** | **0.41** | **0.35** |
+
+| core sweep, no loop | limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| optimum code, 0 dBm | 3 to 28 | 15 | 14 | 15 | 15 |
+| maxima over codes 0 to 31, 0 dBm | one | 1 | 1 | 1 | 1 |
+| optimum code / maxima at -6 and +6 dBm | 3 to 28 / one | 13 / **2** and 15 / 1 |  |  |  |
+| quarter-period error at the optimum (degrees) | at most 3 | 0.36 | 1.75 | 0.28 | 0.63 |
 
 The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on.
 
-Bold figures miss their limit and stand in `signoff/pending`, with the design review's own rows that are still open (comparator offset under mismatch, 4f0 and 8f0 at the cascode input at the slow corners, the quad's quarter-period error at fast_cold, bias settling away from typical, and the pair's base-collector forward bias). The stretch rows stand at +4.2 dBm against 0 dBm (met) and 29.9 dBc against 30 dBc (missed) at tt.
+At typical the chain meets the specification's 6f0 row (-2.3 dBm against -4 dBm), the return loss and the DC power, and the comparator's offset holds at each of its 8 mismatch samples (0.03 to 0.86 mV against 1.5 mV). Everything else in bold is open. The spread of 6f0 over the corners is 20 dB, and at the slow corners the output sits so far under the detector's design window that the search runs to code 31. A fixed-code split of the slow_hot loss puts about 2 dB on the pair's current, 2.9 dB on the quad's conversion, 1.1 dB on the interstage and 2.4 dB on the output stage, and the HBT corner alone accounts for 3.7 dB of it (see the design notes). 4f0 limits the rejection at every corner but fast_cold. The core's code sweep does what the plan asks of the steering pair: its optimum sits at codes 14 and 15 at every corner with one maximum. In the chain the largest mean current a pair unit can carry stays at 1.7 to 2.6 mA with the LO on or off, against 3.5 mA. At -6 dBm the extracted core shows a second maximum. The stretch rows stand at -2.3 dBm against 0 dBm and 17.5 dBc against 30 dBc at tt (both missed).
 
-The search ends at the top code at every corner, because the pair's 6f0 keeps rising to about 1.3 V of bias while the DAC tops out near 1.0 V, kept there to hold the pair's current density. The design notes explain this and the other open points.
+The bias DAC's steps stay within 1.05 of each other, the bias settles to 0.04 to 0.09 code 10 ns after an 8-code jump, the balun's imbalance tracks its parameters within 0.04 dB and 0.2 degree on the real pair, and the detector's and comparator's window rows hold at every corner. `doc/crossings.rst` records the blocks' shortest benches at the crossing corners (run on commit 9d165ce).
 
-One chain run at tt took 12 CPU minutes (`make chain`, with CI running beside it), against a budget of 4, and a fast_cold run about 50, because its Newton iterations per step nearly double. Most of it is about 130 PSP MOS devices evaluated at every step of a 140 ns run held to 2 ps steps by the 24 GHz output. The whole `.ci/run` took 69 minutes on 8 cores (378 CPU minutes), against an aim of 30. The three fast_cold chain runs set that wall time. The chain bench's time limit is 75 minutes for the same reason.
+## Simulation cost
+
+The whole clean-clone run above took 265 CPU minutes of user time and 2.6 of system time (`/usr/bin/time` around `make test`) and 47 minutes of wall time on 8 cores, against the budget of 180 CPU minutes; it is 88 minutes over. One chain run takes about 9 CPU minutes at tt and 12 at fast_cold, against 4. The LO-off runs take about 5. The table gives each bench's run time, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores with up to two other jobs, so these times are about a quarter above the CPU time: they add up to 336 minutes against the 268 that the run used.
+
+| bench | runs | longest run (s) | all runs (s) |
+|---|---|---|---|
+| chain | 24 | 1060 | 15826 |
+| core | 6 | 519 | 2385 |
+| comparator | 12 | 86 | 954 |
+| bias_step | 4 | 123 | 462 |
+| balun | 16 | 19 | 246 |
+| cascode | 4 | 47 | 166 |
+| peak | 4 | 14 | 49 |
+| dac (and its planted fault) | 8 | 8 | 27 |
+| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 13 | 72 |
+
+The logic bench (Icarus) and the cells' DRC, LVS and extraction are not in the table. The chain is over its budget because every Newton iteration still evaluates about 73 PSP MOS devices (comparator 30, kit cells 22, DAC 11, pair sources 8, detector 2) and about 55 self-heated npn13G2 units of the extracted core, with its wiring capacitors, over about 70,000 steps of 2 ps. The first cut's level shifters (50 devices) are gone, and the comparator went from 68 MOS devices to 30. fast_cold takes 1.4 to 1.7 times as long as tt, down from 4 times; its output is 8 dB higher there and the output stage compresses. On a 2-core machine this run would need about 135 minutes, over CI's 120; this stands in `signoff/pending` as `ci_cpu_budget`.
 
 ## Drawn core
 
-The switching quad is drawn by `layout/core.py` from the kit's fixed npn13G2 cell and its rppd and cmim PCells. Q3 to Q6 are two Nx=1 units each, in two rows (ABBA on `ep`, BAAB on `en`), so that every base and every collector has its centroid at the middle of the array. The two C_b capacitors and the base feed resistors sit on either side, and the bias divider and its decoupling capacitor below. Its own configuration, `signoff/quad.toml`, passes (`signoff run signoff/quad.toml`, SIGNOFF PASS), and `signoff/borsix.toml` simulates its extracted netlist.
+`layout/core.py` draws the three leaf cells from the kit's fixed npn13G2 cell and its rppd, rsil, cap_cmim and nmos PCells. Each cell has its own configuration of kind analog, with its locked corners, one row on a short bench of its own and a planted strap fault that its LVS must catch. All three end SIGNOFF PASS in the run above.
 
-| figure | value |
-|---|---|
-| area (bounding box) | 5415 um^2 |
-| DRC (kit deck) | no violation |
-| LVS | 15 devices and 8 ports match |
-| wiring capacitance, extracted | 84.6 fF |
-| 6f0 of the quad alone (`benches/quad_cell.sp`), worst corner | 1.41 mA at slow_cold, against at least 1.22 mA |
+| cell | area (um^2) | DRC | LVS | wiring, extracted | own row, worst corner |
+|---|---|---|---|---|---|
+| `thg_pair` | 5641 | no violation | 16 devices, 9 ports match | 135.5 fF | 3f0 of 1.89 mA at slow_cold, at least 1.72 mA |
+| `quad` | 5415 | no violation | 15 devices, 8 ports match | 84.6 fF | 6f0 of 1.41 mA at slow_cold, at least 1.22 mA |
+| `cascode_out` | 9127 | no violation | 55 devices, 6 ports match | 223.0 fF | gain of 7.09 dB at slow_hot, at least 6.1 dB |
 
-![quad layout](doc/layout_quad.png)
-
-On the extracted quad the core bench at tt gives 6f0 at the cascode input 3.7 dB under the schematic's, because the C_b bottom plates and the base wiring load the quadrature network's secondaries (see the design notes).
-
-The third-harmonic pair is drawn by the same script. Its eight signal and catch units stand in one row, side p's as ABBA and side n's as its mirror image, with the clamp diodes at the middle and a dummy at each end. The collector tracks cross at the middle so that cp and cn see the same wiring. Each side's NMOS source (kit nmos PCell, four 50 um fingers) and its rsil strip sit under its own emitter rail, and the centre-tap capacitor and R_B sit between the sources. `signoff/thg_pair.toml` passes (`signoff run signoff/thg_pair.toml`, SIGNOFF PASS), and `signoff/borsix.toml` simulates its extracted netlist.
-
-| figure | value |
-|---|---|
-| area (bounding box) | 5641 um^2 |
-| DRC (kit deck) | no violation |
-| LVS | 16 devices and 9 ports match |
-| wiring capacitance, extracted | 135.5 fF |
-| 3f0 of the pair alone (`benches/pair_cell.sp`), worst corner | 1.89 mA at slow_cold, against at least 1.72 mA |
+The pair's eight signal and catch units stand in one row (side p ABBA, the clamp diodes at the middle, side n its mirror image, a dummy at each end), with the collector tracks crossing at the middle so that cp and cn see the same wiring. The quad's units are a cross-coupled common centroid (ABBA on `ep`, BAAB on `en`). The output stage's transconductor and cascode rows are each their own mirror image about the differential axis, with each unit on its own eighth of the degeneration strip.
 
 ![pair layout](doc/layout_thg_pair.png)
-
-On the extracted pair and quad the core bench at tt gives about 0.4 dB less 6f0 at the load than with the pair's schematic. Magic extracts every gate finger as a device of its own, so the sources have four long fingers each, and the core bench took 188 CPU seconds against 255 s with 20 fingers a source. The output stage is not drawn yet.
-
-The output stage (`cascode_out`) is drawn by the same script. Q7 and Q8 are eight Nx=1 units a side, each with its own eighth of the emitter degeneration strip, and Q9 and Q10 six units a side. The transconductor rows (ABBABAAB) and cascode rows (ABBAAB) are each their own mirror image about the differential axis with the sides exchanged, and the upper half repeats the lower one with the sides exchanged again. The two cascode rows face each other across the output tracks, so outp and outn stay inside the array and each sees the same wiring. The input capacitors sit on either side, and the mirror reference, the bias divider and the two decoupling capacitors below. `signoff/cascode_out.toml` passes (SIGNOFF PASS), with its planted strap fault caught by LVS.
-
-| figure | value |
-|---|---|
-| area (bounding box) | 9127 um^2 |
-| DRC (kit deck) | no violation |
-| LVS | 56 devices and 6 ports match |
-| wiring capacitance, extracted | 224.2 fF |
-| gain at 24 GHz of the stage alone (`benches/cascode_cell.sp`), worst corner | 6.37 dB at slow_hot, against at least 6.1 dB |
-
+![quad layout](doc/layout_quad.png)
 ![output stage layout](doc/layout_cascode_out.png)
-
-The drawn stage loads its bases with about 12 fF each to ground where the schematic estimated 3 fF, and the cascode bench's band loss on the extracted stage rises to 3.81 dB at slow_cold and 3.71 dB at slow_hot, against at most 3.5 dB (see the design notes and `signoff/pending`). The pair is not drawn yet.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and the rows they meet or miss |
+| `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and each row met or missed; it fails only when the run gives no figures |
 | `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml`, `signoff/thg_pair.toml`, `signoff/cascode_out.toml` and `signoff/borsix.toml` |
-| `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` (`layout/core.py`, KLayout's Python module) |
+| `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` |
+| `make crossings` | each block's shortest bench once at the crossing corners, outside sign-off (`doc/crossings.rst`) |
 
-Both install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path) and build the search logic for ngspice's `d_cosim` (`make rtl`). `.ci/run` installs the packages, builds from source and runs `make test`. `make chain` exits non-zero while a row it holds at typical is missed (today the pair's base-collector forward bias, 0.32 V against 0.3 V). `make loop` runs the bias loop alone around a known optimum, outside sign-off.
+Both main commands install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path), build the search logic for ngspice's `d_cosim` (`make rtl`) and draw the cells (`make layout`). `.ci/run` installs the packages, builds from source, runs `make test`, and prints its CPU time and each bench's simulation time.
 
-The project needs `signoff`, the sign-off tool installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every item that fails is listed with its reason in `signoff/pending`, which CI prints, so the verdict we expect today is SIGNOFF OPEN. The last whole clean-clone run (2026-12-20) ended SIGNOFF FAIL on the two balun rows alone, because their deck has no supply and signoff asks such a row to say so. Both rows now give that reason, and they pass at all four corners under `signoff sim`. The whole sign-off has not been run again since that change.
+The project needs `signoff`, the sign-off tool installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every item that fails is listed with its reason in `signoff/pending`, which CI prints, so the verdict today is SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -98,12 +99,12 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `circuits/passives/` | lumped models of the balun, the quad's quadrature network, the interstage and the output tank |
 | `layout/` | `core.py`, the KLayout script that draws the core's leaf cells, and `picture.py` for the documents' pictures |
 | `rtl/` | `search.sv`, the bias search |
-| `benches/` | ngspice decks: the chain and one short bench for each block |
-| `borsix/` | `measure.py`, the spectral measurement behind the chain bench |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `tests/` | pytest on the measurement code, with synthetic records in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `benches/` | ngspice decks: the chain, the core's code sweep and one short bench for each block; `crossings.py` |
+| `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, and `cost.py`, the simulation time of each bench |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest on the measurement code, with synthetic records in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes, crossing runs and the layout pictures |
 
 ## Design documents
 
-`doc/design_review.rst` holds the review of the plan: each fault found before design work, its fix, and the bench and sign-off row that cover it. `doc/design_notes.rst` keeps every design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the reviews of the plan and of the first cut: each fault, its fix, and the bench and sign-off row that cover it. `doc/design_notes.rst` keeps every design failure met on the way, with its cause and fix. `doc/crossings.rst` records the crossing-corner runs.
