@@ -75,12 +75,12 @@ The first cut was read as a whole, and the pair was characterised alone on the k
    * - 10
      - A maximum of 30 dB per V squared made the readings one and two codes away differ by 40 uV.
      - high
-     - The pair's duty gives a sharper maximum, but the clamp that holds the drive over input power flattens it again (0.005 to 0.02 dB one code away). It stays open with the ``search`` row.
+     - The pair's duty gives a sharper maximum, but the clamp that holds the drive over input power flattens it again (0.005 to 0.02 dB one code away in the core sweeps). It stays open with the ``search`` row.
      - ``model``: locked row ``search`` (not built yet). ``core``: ``drop1_db`` printed.
    * - 11
      - 6f0 spread 23 dB over the corners.
      - high
-     - The search now compensates the duty, and the cascode's current holds within 3% over temperature. The quad's conversion and the HBT corner still leave about 15 dB (listed).
+     - The search now compensates the duty, and the cascode's current holds within 3% over temperature. The pair's current, the quad's conversion and the HBT corner still leave 20 dB (listed with its analysis).
      - ``chain``: locked rows ``pout6`` and ``pout6_band`` at every corner.
    * - 12
      - One CI run cost 378 CPU minutes.
@@ -100,7 +100,7 @@ The first cut was read as a whole, and the pair was characterised alone on the k
    * - 15
      - The comparator's offset was set by the latch (0.3 to 12 mV over 8 samples).
      - high
-     - A preamplifier ahead of the latch.
+     - A preamplifier ahead of the latch, with the preamplifier's offset stored on its coupling capacitors while both holds track the same reading.
      - ``comparator``: ``comparator_offset`` over 8 samples.
    * - 16
      - The cascode's voltages were not checked in the chain.
@@ -145,7 +145,7 @@ The first cut was read as a whole, and the pair was characterised alone on the k
    * - 24
      - ``chain_vbc`` could not close at slow_cold with the first drive.
      - high
-     - The quad's bases sit 0.2 V under ``vdd`` and ``vref`` is one Vbe plus 0.3 V. At slow_cold the base peaks still reach about 0.5 V over the collectors (listed).
+     - The quad's bases sit 0.2 V under ``vdd`` and ``vref`` is one Vbe plus 0.3 V. At slow_cold the base peaks still reach 0.62 V over the collectors (listed).
      - ``chain``: ``chain_vbc`` at every corner.
    * - 25
      - The quad's quarter period moved with input power.
@@ -170,5 +170,5 @@ The first cut was read as a whole, and the pair was characterised alone on the k
    * - R3
      - The 22 and 26 GHz budget understated the tanks' loss.
      - medium
-     - 3.5 dB budgeted for the tanks, interstage loaded Q under 5, traps at 8 and 16 GHz.
+     - 3.5 dB budgeted for the tanks, interstage loaded Q under 5, traps at 8 and 16 GHz. On the drawn output stage the tanks lose 4.6 to 6.9 dB at the band edges, and both rows are listed.
      - ``cascode``: ``cascode_band``; ``chain``: ``pout6_band``.
