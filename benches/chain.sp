@@ -20,8 +20,8 @@ vfin fin_probe 0 {fin}
 vclk clk_open 0 pulse(0 {vddl} 5n 50p 50p 4.95n 10n)
 rclk clk_open clk 50
 
-* reset held low for the first 20 ns
-vrst rst_open 0 pwl(0 0 20n 0 20.05n {vddl})
+* reset held low for the first 14 ns, so the first edge of the search is at 15 ns
+vrst rst_open 0 pwl(0 0 14n 0 14.05n {vddl})
 rrst rst_open rst_n 50
 
 xdut rf_in rf_out_p rf_out_n clk rst_n done code4 code3 code2 code1 code0 vdd vddl 0 borsix bal_db={bal_db} bal_deg={bal_deg}
@@ -37,10 +37,11 @@ rload rf_out_p rf_out_n 100
 .save v(xdut.xoutput.c7) v(xdut.xoutput.c8) v(xdut.xoutput.e7_1) v(xdut.xoutput.e8_1) v(xdut.xoutput.b7) v(xdut.xoutput.b8) v(xdut.xoutput.vcas)
 .save v(xdut.xquadrature.wp) v(xdut.xquadrature.wn)
 
-* Trapezoidal steps of at most 2 ps hold 6f0 within 0.1 dB of a 0.5 ps gear run,
-* where gear at 2 ps damps it by 2.4 dB.
-.option method=trap reltol=1e-3
-.tran 1p 140n 0 2p
+* Trapezoidal steps of at most 1.25 ps hold 6f0 within 0.06 dB of a 0.5 ps gear run
+* (2 ps read it 0.25 dB low). With the LO off nothing fast moves but the logic's edges.
+.param tstep_max={lo > 0.5 ? 1.25p : 20p}
+.option method=trap reltol=1e-3 abstol=1e-10
+.tran 1p 124n 0 {tstep_max}
 .control
 set num_threads=1
 run

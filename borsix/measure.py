@@ -214,10 +214,10 @@ def chain(folder):
         raise RecordError("done never rose")
     t_done = time[rise[0]]
 
-    # windows: 16 periods before the search, 16 periods from 8 ns after done
+    # windows: 16 periods before the search, 16 periods from 4 ns after done
     periods = 16
-    before = 14e-9
-    after = t_done + 8e-9
+    before = 9e-9
+    after = t_done + 4e-9
     untrimmed, rejection_untrimmed = window_figures(record, f0, before, periods)
     trimmed, rejection = window_figures(record, f0, after, periods)
 
