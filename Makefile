@@ -7,7 +7,7 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout chain test pytest signoff cases clean crossings
+.PHONY: all setup rtl layout chain test pytest signoff cases clean crossings flow
 
 all: chain
 
@@ -61,3 +61,7 @@ crossings: setup layout
 	rm -rf $(BUILD)/crossings
 	$(PYTHON) benches/crossings.py
 	$(PYTHON) benches/crossings.py --corners fast_hot_low,passives_slow --benches core
+
+# search logic through the stock OpenROAD flow into build/flow, outside sign-off; about three minutes on two cores
+flow:
+	bash flow/run.sh

@@ -86,6 +86,7 @@ The pair's eight signal and catch units stand in one row (side p ABBA, the clamp
 | `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml`, `signoff/thg_pair.toml`, `signoff/cascode_out.toml` and `signoff/borsix.toml` |
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` |
 | `make crossings` | each block's shortest bench once at the crossing corners, outside sign-off (`doc/crossings.rst`) |
+| `make flow` | the search logic through the stock OpenROAD flow (synthesis to routing, slow and fast corners) into `build/flow`, outside sign-off |
 
 Both main commands install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path), build the search logic for ngspice's `d_cosim` (`make rtl`) and draw the cells (`make layout`). `.ci/run` installs the packages, builds from source, runs `make test`, and prints its CPU time and each bench's simulation time.
 
@@ -99,6 +100,7 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `circuits/passives/` | lumped models of the balun, the quad's quadrature network, the interstage and the output tank |
 | `layout/` | `core.py`, the KLayout script that draws the core's leaf cells, and `picture.py` for the documents' pictures |
 | `rtl/` | `search.sv`, the bias search |
+| `flow/` | `run.sh`, which runs the stock OpenROAD flow on the search logic, with its configuration, constraints and Tcl hooks |
 | `benches/` | ngspice decks: the chain, the core's code sweep and one short bench for each block; `crossings.py` |
 | `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, and `cost.py`, the simulation time of each bench |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
