@@ -1,4 +1,4 @@
-"""Writes the synthetic records in this folder (harmonics.rec, truncated.rec, garbled.rec).
+"""Writes the synthetic records in this folder (harmonics.rec, truncated.rec, garbled.rec, datasheet/core.rec).
 
 Run from the project root: python3 tests/cases/make_cases.py
 """
@@ -40,6 +40,16 @@ def main():
     (HERE / "truncated.rec").write_bytes(whole[: len(whole) // 2])
     garbled = whole.decode("latin-1").split("Binary:")[0].replace("No. Points: ", "No. Points: twelve")
     (HERE / "garbled.rec").write_bytes(garbled.encode("latin-1") + b"Binary:\n" + b"\x00" * 64)
+
+    # core sweep record for the datasheet: the known output over 2 ns, with probes that put
+    # the windows of codes 15 and 16 inside it (1 ns slots, a lead of -15 ns)
+    short = time[time <= 2.05e-9]
+    wave = sum(amplitude * np.cos(2 * math.pi * order * F0 * short + math.radians(phase))
+               for order, (amplitude, phase) in KNOWN.items())
+    names = ["time", "v(fin_probe)", "v(slot_probe)", "v(lead_probe)", "v(rf_out_p)", "v(rf_out_n)"]
+    probes = [np.full_like(short, level) for level in (F0, 1e-9, -15e-9)]
+    columns = [short] + probes + [common + wave / 2, common - wave / 2]
+    (HERE / "datasheet" / "core.rec").write_bytes(raw_bytes(names, columns))
 
 
 if __name__ == "__main__":

@@ -100,11 +100,11 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `layout/` | `core.py`, the KLayout script that draws the core's leaf cells, and `picture.py` for the documents' pictures |
 | `rtl/` | `search.sv`, the bias search |
 | `benches/` | ngspice decks: the chain, the core's code sweep and one short bench for each block; `crossings.py` |
-| `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, and `cost.py`, the simulation time of each bench |
+| `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, `cost.py`, the simulation time of each bench, and `datasheet.py`, the datasheet's tables and plots from a sign-off run |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest on the measurement code, with synthetic records in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, crossing runs and the layout pictures |
+| `doc/` | datasheet with its plots, design review table, design notes, crossing runs and the layout pictures |
 
 ## Design documents
 
-`doc/design_review.rst` holds the reviews of the plan and of the first cut: each fault, its fix, and the bench and sign-off row that cover it. `doc/design_notes.rst` keeps every design failure met on the way, with its cause and fix. `doc/crossings.rst` records the crossing-corner runs.
+`doc/design_review.rst` holds the reviews of the plan and of the first cut: each fault, its fix, and the bench and sign-off row that cover it. `doc/design_notes.rst` keeps every design failure met on the way, with its cause and fix. `doc/crossings.rst` records the crossing-corner runs. `doc/datasheet.rst` presents the block to an integrator: pins, operating conditions, the power-up search, every specification row at each corner and the plots, with its tables and plots written by `python3 -m borsix.datasheet` from a sign-off run.
