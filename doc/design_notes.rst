@@ -8,6 +8,8 @@ Chain bench
 
 **The first chain run timed out.** With gear integration and 1 ps steps, one chain run at tt needed more than 20 CPU minutes and was stopped by its time limit. About 130 PSP MOS devices (bias DAC, sampler, kit buffers) are evaluated at every Newton iteration, at roughly 2 ms an iteration, and the 24 GHz output holds the step near 1 ps for the whole 140 ns. Trapezoidal integration at 2 ps holds 6f0 within 0.1 dB of a 0.5 ps gear run, where gear at 2 ps damps it by 2.4 dB and trapezoidal at 3 ps loses 0.5 dB. The chain now runs trapezoidal at 2 ps with reltol 1e-3, about 10.5 CPU minutes at tt.
 
+**The 2 ps chain read 6f0 0.25 dB low.** On the extracted core the claim above no longer held. The first 19 ns of the chain at tt (code 16, 6f0 over 9 to 13 ns) gave -2.16 dBm with trapezoidal steps of 2 ps, -2.03 at 1.5 ps, -1.96 at 1.25 ps, -1.91 at 1 ps and -1.84 at 0.5 ps, against -1.91 dBm from a 0.5 ps gear run. The error falls as the square of the step, as it should for trapezoidal integration. Larger steps did not help either way. With trtol at its default ngspice holds the step near 2 ps by truncation error alone, and a 3 or 4 ps ceiling changed nothing, because any XSPICE device in the circuit lowers trtol to 1. Raising it back (``set xtrtol=7``) let the step grow and lost 0.5 dB at 3 ps and 1.2 dB at 4 ps. The chain now runs at 1.25 ps, 0.06 dB from the gear run, and the core sweep stays at 2 ps because its rows are codes and ratios. A profile of the same 19 ns (``perf``, ``.option acct``) puts 45% of the time in the PSP model's evaluation, 17% in factoring the matrix with the default solver, and most of the rest in the HBTs. KLU factors the 1288-equation matrix in half the time (131 to 109 CPU seconds for 30 ns), and abstol 1e-10 saves 6% of the Newton iterations without moving 6f0 by more than 0.001 dB. The whole chain at tt then takes 464 CPU seconds for 124 ns, with the reset and the settling after ``done`` shortened by 16 ns. With the LO off only the logic's edges need small steps, so that case runs with a 20 ps ceiling in 34 CPU seconds instead of about 5 minutes.
+
 **The search ends at the top code.** At tt and slow_cold the chain's search settles at code 31. The DAC spans 0.89 to 1.01 V at tt, while the pair's 6f0 keeps rising to about 1.3 V, where the pair would carry 3.7 mA per emitter and forward-bias its base-collector junctions by 0.4 V. We kept the DAC under the rated current and accept that the optimum lies above its range for now. The optimum is also flat (about 30 dB/V^2), so a step of 0.05 to 0.15 dB per code near it would need 40 to 70 mV per code, which 32 codes of a Vbe bias cannot span. A larger pair that reaches its second maximum within the rated current density is the next step.
 
 **The balun rows errored under the whole sign-off.** Run one corner at a time, the balun bench met its rows. Across the four corners, signoff refused them because the deck never uses vdd, so the same figure would be reported under every corner's name. The balun is passive, and only its kit capacitors follow the corner. Each balun row now gives that as its reason.
@@ -206,7 +208,7 @@ The pair is the second drawn cell (``signoff/thg_pair.toml``, picture in ``doc/l
 
 The pair's figures come from ``signoff run signoff/thg_pair.toml`` (extracted) and ``signoff sim signoff/thg_pair.toml pair_cell --corner CORNER --schematic``. The bench drives each base with 0.5 V peak from 100 ohm on top of ct, holds vref and vlim at the DAC's typical levels (1.16 and 0.50 V) through resistors, and holds both collectors at 1.4 V. The clamp limits the drive to 0.42 to 0.45 V peak a base.
 
-=========  ==================  ===========
+=========  ==================  ==================
 corner     3f0, schematic      3f0, extracted
 =========  ==================  ==================
 tt         2.788 mA            2.777 mA
@@ -236,7 +238,6 @@ The pair's cell grew from 2931 to 5641 um^2 (bounding box), because the sources 
 **Wider fingers broke the vlim mirror.** PSP gives a 50 um finger about 30% more current than five 10 um fingers at the same gate voltage near threshold (7.44 against 5.63 mA for 200 um at 0.545 V and 0.6 V drain, tt). The DAC's reference for vlim was one 10 um finger, so the redrawn sources would have run a third hot. The reference is now one 50 um finger, 1:4 against each side's source, and its rppd and rsil are five in parallel. The rppd went from 33 to 34.2 um to make up for the lower vlim, which holds each source's current within 0.5% of its old value at all four corners. vlim at tt fell from 0.545 to 0.50 V. The reference leg now draws 1.13 mA instead of 0.23 mA from vdd, which costs 2.3 mW at 2.5 V.
 
 **The pair's wiring moved the core's figures at tt.** On the same core bench, the 6f0 output power at the optimum code fell from 2.42 to 2.01 dBm, and the quarter-period error rose from 13.7 to 14.6 degrees. The optimum stayed at code 14. The collector wiring loads the quadrature network, whose retrim is still open.
-=======
 The output stage is the second drawn cell (``signoff/cascode_out.toml``). Its wiring figures come from ``signoff extract signoff/cascode_out.toml cascode_out``, and the stage's figures from ``signoff sim signoff/borsix.toml cascode --corner X --samples 0``, with ``--schematic`` for the schematic. Each transconductor unit has its own eighth of the degeneration strip (w=9.375 um, l=1 um, turned on its side under the unit), so the units ballast each other and LVS compares them one by one. The eight strips in parallel equal the single 75 um strip.
 
 **The decoupling capacitors' top plates were left open.** The TopMetal1 bridges from the vcas riser and the vbb bus overlapped the plates by 0.06 um, which gave a TopMetal1 notch error and two unmatched nets in LVS. The bridges now run 1.5 um into the plates.
