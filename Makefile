@@ -7,13 +7,13 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout chain test pytest signoff cases clean crossings
+.PHONY: all setup rtl model layout chain test pytest signoff cases clean crossings
 
 all: chain
 
 # tools and packages
 $(BUILD)/.setup: requirements.txt
-	@for tool in ngspice iverilog $(SIGNOFF); do \
+	@for tool in ngspice iverilog openvaf $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	@mkdir -p $(BUILD) && touch $@
@@ -26,6 +26,15 @@ $(BUILD)/rtl/search.vvp: rtl/search.sv | setup
 	iverilog -g2012 -o $@ $<
 
 rtl: $(BUILD)/rtl/search.vvp
+
+# behavioural model for ngspice
+# It is compiled under a temporary name and moved, because the model bench's corners
+# may build it at the same time.
+$(BUILD)/model/borsix.osdi: model/borsix.va
+	@mkdir -p $(BUILD)/model
+	openvaf -o $(BUILD)/model/borsix.$$$$.osdi $< && mv $(BUILD)/model/borsix.$$$$.osdi $@
+
+model: $(BUILD)/model/borsix.osdi
 
 # drawn core cells, build/layout/CELL.gds; always redrawn, since it takes seconds
 layout:
@@ -42,7 +51,7 @@ chain: setup rtl layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl layout
+signoff: setup rtl model layout
 	$(SIGNOFF) run signoff/quad.toml
 	$(SIGNOFF) run signoff/thg_pair.toml
 	$(SIGNOFF) run signoff/cascode_out.toml

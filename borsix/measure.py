@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from borsix import law
+
 LOAD_OHM = 100.0
 # dc resistance of each winding that carries the pair's current in the quadrature model (rdc)
 WINDING_OHM = 0.5
@@ -327,11 +329,13 @@ def core(folder):
     output = vector(record, "v(rf_out_p)") - vector(record, "v(rf_out_n)")
     cascode_in = vector(record, "v(outp)") - vector(record, "v(outn)")
 
-    # 6f0 at the load over the last half of every code's slot
-    levels = []
+    # 6f0 at the load and the bias offset over the last half of every code's slot
+    offset = vector(record, "v(vbias)") - vector(record, "v(vref)")
+    levels, offsets = [], []
     for code in range(32):
         start = lead + (code + 1) * slot - periods / f0
         levels.append(dbm(harmonics(time, output, f0, start, periods, orders=[MAIN_ORDER])[MAIN_ORDER], LOAD_OHM))
+        offsets.append(float(np.mean(offset[(time >= start) & (time <= start + periods / f0)])))
     best = int(np.argmax(levels))
     neighbours = [levels[c] for c in (best - 1, best + 1) if 0 <= c < 32]
     start = lead + (best + 1) * slot - periods / f0
@@ -356,7 +360,20 @@ def core(folder):
     figures["vbc_pair_max_v"] = max(np.max((vector(record, f"v(in{side})") - vector(record, f"v(c{side})"))[keep]) for side in "pn")
     for code, level in enumerate(levels):
         figures[f"p6_c{code:02d}_dbm"] = level
+
+    # the model's 6f0 law fitted to this sweep
+    try:
+        fitted = law.sweep_figures(levels, offsets)
+    except law.FitError as error:
+        print(f"warning: no model fit: {error}", file=sys.stderr)
+    else:
+        figures.update({f"model_{name}": value for name, value in fitted.items()})
     return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
@@ -369,8 +386,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

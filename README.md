@@ -78,16 +78,23 @@ The pair's eight signal and catch units stand in one row (side p ABBA, the clamp
 ![quad layout](doc/layout_quad.png)
 ![output stage layout](doc/layout_cascode_out.png)
 
+## Behavioural model
+
+`model/borsix.va` is a Verilog-A model of the whole block, compiled by OpenVAF. It normalises the LO at its 50 ohm port to its own amplitude, so that the Chebyshev polynomial of order n gives the nth harmonic, and scales each harmonic at the 100 ohm load by a fitted law of bias code, input power and balun imbalance. The code reaches the laws through the DAC's map to vbias - vref. 6f0 follows cos squared of the bias offset from its optimum, because it is the square of the pair's third harmonic, and its height, optimum and first null move with input power. The other harmonics are quadratics in dB of offset and input power, and the odd ones grow with the imbalance.
+
+The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one run of the whole chain at typical (4 GHz, 0 dBm, balanced, no mismatch), search included, printing its figures and each row met or missed; it fails only when the run gives no figures |
-| `make test` | pytest on the measurement code, then `signoff run` on `signoff/quad.toml`, `signoff/thg_pair.toml`, `signoff/cascode_out.toml` and `signoff/borsix.toml` |
+| `make test` | pytest on the measurement and model code, then `signoff run` on `signoff/quad.toml`, `signoff/thg_pair.toml`, `signoff/cascode_out.toml` and `signoff/borsix.toml` |
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` |
+| `make model` | compiles the behavioural model into `build/model/borsix.osdi` |
 | `make crossings` | each block's shortest bench once at the crossing corners, outside sign-off (`doc/crossings.rst`) |
 
-Both main commands install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus and `signoff` are on the path), build the search logic for ngspice's `d_cosim` (`make rtl`) and draw the cells (`make layout`). `.ci/run` installs the packages, builds from source, runs `make test`, and prints its CPU time and each bench's simulation time.
+Both main commands install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus, OpenVAF and `signoff` are on the path), build the search logic for ngspice's `d_cosim` (`make rtl`) and draw the cells (`make layout`), and `make test` compiles the model (`make model`). `.ci/run` installs the packages, builds from source, runs `make test`, and prints its CPU time and each bench's simulation time.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every item that fails is listed with its reason in `signoff/pending`, which CI prints, so the verdict today is SIGNOFF OPEN.
 
@@ -99,10 +106,11 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `circuits/passives/` | lumped models of the balun, the quad's quadrature network, the interstage and the output tank |
 | `layout/` | `core.py`, the KLayout script that draws the core's leaf cells, and `picture.py` for the documents' pictures |
 | `rtl/` | `search.sv`, the bias search |
+| `model/` | `borsix.va`, the behavioural model |
 | `benches/` | ngspice decks: the chain, the core's code sweep and one short bench for each block; `crossings.py` |
-| `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, and `cost.py`, the simulation time of each bench |
+| `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, `law.py`, the model's laws and their fits, `model.py`, the model bench, and `cost.py`, the simulation time of each bench |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `tests/` | pytest on the measurement code, with synthetic records in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest on the measurement and model code, with synthetic records in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, crossing runs and the layout pictures |
 
 ## Design documents
