@@ -183,8 +183,8 @@ def test_core_keeps_the_rf_path_and_drops_the_loop():
     core = definitions[definitions.index(".subckt borsix_core"):]
     assert sorted(bit for _, bit, _ in codes) == [0, 1, 2, 3, 4]
     assert all(inverted for _, _, inverted in codes)
-    for name in ("balun", "thg_pair", "quadrature", "quad", "interstage", "cascode_out", "tank", "peak_det", "bias_dac"):
-        assert any(line.split()[-1].startswith(name) or f" {name} " in line for line in core.splitlines()), name
+    blocks = {model.instance_subckt(line.split()) for line in core.splitlines() if line.startswith("x")}
+    assert blocks == model.CORE_BLOCKS
     for gone in ("samp_comp", "sg13g2_", "d_cosim", "adc_bridge"):
         assert gone not in core
     assert "cw_out_p" in core
@@ -200,7 +200,7 @@ def test_chain_deck_takes_the_bench_as_it_stands(tmp_path):
     netlist.write_text(".subckt bias_dac a b\n.ends bias_dac\n")
     deck = model.chain_deck("header.spice", netlist, ROOT / "benches/chain.sp", {"fin": 4e9, "lo": 1})
     lines = deck.splitlines()
-    assert lines[1:3] == ["header.spice".join([".include ", ""]), f".include {netlist}"]
+    assert lines[1:3] == [".include header.spice", f".include {netlist}"]
     assert "$ROOT" not in deck and ".include ../" not in deck
     assert ".subckt borsix " in deck
     assert lines[-2] == ".param fin=4000000000.0 lo=1" and lines[-1] == ".end"
