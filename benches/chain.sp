@@ -40,7 +40,9 @@ rload rf_out_p rf_out_n 100
 * Trapezoidal steps of at most 1.25 ps hold 6f0 within 0.06 dB of a 0.5 ps gear run
 * (2 ps read it 0.25 dB low). With the LO off nothing fast moves but the logic's edges.
 .param tstep_max={lo > 0.5 ? 1.25p : 20p}
-.option method=trap reltol=1e-3
+* 100 Mohm from every node to ground: without it the slow_hot run stopped on a
+* quad collector at a clock edge, with its step cut to zero
+.option method=trap reltol=1e-3 rshunt=1e8
 .tran 1p 124n 0 {tstep_max}
 .control
 set num_threads=1

@@ -36,6 +36,8 @@ SLOT = 4e-9
 WINDOW_PERIODS = 8
 IMBALANCE = (0.5, 1.1)
 SWEEP_TIME = 1.5e-9
+# the chain's trapezoidal step, so that the fitted 6f0 and the chain's read alike
+STEP_MAX = "1.25p"
 SWEEP_PERIODS = 4
 
 
@@ -183,11 +185,11 @@ def core_deck(header, netlist, top, slots=SLOTS, imbalance=IMBALANCE):
               "rload rf_out_p rf_out_n 100",
               ".save v(rf_out_p) v(rf_out_n) v(xdut.vbias) v(xdut.vref)",
               ".option method=trap reltol=1e-3",
-              f".tran 1p {stop:.6g} 0 2p",
+              f".tran 1p {stop:.6g} 0 {STEP_MAX}",
               ".control", "set num_threads=1",
               "run", "write core.raw",
               f"alterparam bal_db={imbalance[0]}", f"alterparam bal_deg={imbalance[1]}", "reset",
-              f"tran 1p {LEAD + SLOT:.6g} 0 2p", "write imbalance.raw",
+              f"tran 1p {LEAD + SLOT:.6g} 0 {STEP_MAX}", "write imbalance.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

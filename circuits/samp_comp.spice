@@ -50,9 +50,9 @@ xrlb pre_b vss vss rppd w=1u l=46u
 * reading, so the coupling capacitors store the preamp's offset, and the short
 * opens on the edge that opens A, before A's own injection. The 200 kohm
 * resistors only set the common mode, with a time constant near 0.1 us.
-xcca pre_a y_a cap_cmim w=20u l=20u
-xccb pre_b y_b cap_cmim w=20u l=20u
-xmyeq y_a sel_a y_b vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcca pre_a y_a cap_cmim w=10u l=10u
+xccb pre_b y_b cap_cmim w=10u l=10u
+xmyeq y_a sel_a y_b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrya y_a vref vss rhigh w=0.5u l=74u
 xryb y_b vref vss rhigh w=0.5u l=74u
 
