@@ -7,7 +7,7 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl model layout chain test pytest signoff cases clean crossings flow
+.PHONY: all setup rtl model layout chain test pytest signoff cases clean crossings flow sweeps
 
 all: chain
 
@@ -74,3 +74,7 @@ crossings: setup layout
 # search logic through the stock OpenROAD flow into build/flow, outside sign-off; about three minutes on two cores
 flow:
 	bash flow/run.sh
+
+# the model fitted at each locked corner and swept through its compiled form into doc/sweeps, outside sign-off
+sweeps: setup model layout
+	$(PYTHON) benches/sweeps.py

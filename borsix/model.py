@@ -212,16 +212,23 @@ def chain_deck(header, netlist, bench, parameters):
 
 def sweep_deck(params, osdi, pin=0.0):
     """Every code through the compiled model, one instance each, at one input power."""
+    cases = [(code, pin, 0.0, 0.0) for code in range(law.CODES)]
+    return cases_deck(params, osdi, cases, "Borsix model bench: 32 codes through the model")
+
+
+def cases_deck(params, osdi, cases, title):
+    """The compiled model at each (code, input dBm, imbalance dB, imbalance degrees), one instance each."""
     card = " ".join(f"{name}={value:.10g}" for name, value in sorted(params.items()))
-    amplitude = LO_OPEN_PEAK * 10 ** (pin / 20)
-    lines = ["Borsix model bench: 32 codes through the model", f".model borsix_card borsix {card}"]
+    lines = [title, f".model borsix_card borsix {card}"]
     saves = []
-    for code in range(law.CODES):
-        lines += [f"vlo{code} lo{code} 0 sin(0 {amplitude:.6g} {F0:.6g})",
-                  f"rlo{code} lo{code} in{code} 50",
-                  f"nmodel{code} in{code} outp{code} outn{code} borsix_card code={code}",
-                  f"rload{code} outp{code} outn{code} 100"]
-        saves += [f"v(outp{code})", f"v(outn{code})"]
+    for index, (code, pin, bal_db, bal_deg) in enumerate(cases):
+        amplitude = LO_OPEN_PEAK * 10 ** (pin / 20)
+        balance = f" bal_db={bal_db:.6g} bal_deg={bal_deg:.6g}" if bal_db or bal_deg else ""
+        lines += [f"vlo{index} lo{index} 0 sin(0 {amplitude:.6g} {F0:.6g})",
+                  f"rlo{index} lo{index} in{index} 50",
+                  f"nmodel{index} in{index} outp{index} outn{index} borsix_card code={code}{balance}",
+                  f"rload{index} outp{index} outn{index} 100"]
+        saves += [f"v(outp{index})", f"v(outn{index})"]
     lines += [".save " + " ".join(saves),
               f".tran 0.5p {SWEEP_TIME:.6g} 0 0.5p",
               ".control", f"pre_osdi {osdi}", "set num_threads=1", "run", "write sweep.raw", ".endc", ".end"]
@@ -282,14 +289,19 @@ def core_points(folder, slots=SLOTS):
 
 def sweep_levels(folder):
     """6f0 in dBm at the load for every code of the model sweep."""
+    return [levels[law.MAIN_ORDER] for levels in case_levels(folder, law.CODES, [law.MAIN_ORDER])]
+
+
+def case_levels(folder, count, orders=measure.ORDERS):
+    """{order: dBm} at the load for each instance of a deck from cases_deck."""
     record = measure.read_raw(folder / "sweep.raw")
     time = measure.vector(record, "time")
     start = SWEEP_TIME - SWEEP_PERIODS / F0
     result = []
-    for code in range(law.CODES):
-        output = measure.vector(record, f"v(outp{code})") - measure.vector(record, f"v(outn{code})")
-        phasor = measure.harmonics(time, output, F0, start, SWEEP_PERIODS, orders=[law.MAIN_ORDER])[law.MAIN_ORDER]
-        result.append(measure.dbm(phasor, measure.LOAD_OHM))
+    for index in range(count):
+        output = measure.vector(record, f"v(outp{index})") - measure.vector(record, f"v(outn{index})")
+        phasors = measure.harmonics(time, output, F0, start, SWEEP_PERIODS, orders=orders)
+        result.append({order: measure.dbm(phasor, measure.LOAD_OHM) for order, phasor in phasors.items()})
     return result
 
 

@@ -206,6 +206,15 @@ def test_chain_deck_takes_the_bench_as_it_stands(tmp_path):
     assert lines[-2] == ".param fin=4000000000.0 lo=1" and lines[-1] == ".end"
 
 
+def test_cases_deck_sets_imbalance_only_where_asked():
+    deck = model.cases_deck(TRUTH, "borsix.osdi", [(14, -6.0, 0.0, 0.0), (14, 0.0, 0.5, 2.0)], "title")
+    instances = [line for line in deck.splitlines() if line.startswith("nmodel")]
+    assert instances == ["nmodel0 in0 outp0 outn0 borsix_card code=14",
+                         "nmodel1 in1 outp1 outn1 borsix_card code=14 bal_db=0.5 bal_deg=2"]
+    assert "vlo0 lo0 0 sin(0 0.317001 4e+09)" in deck
+    assert model.sweep_deck(TRUTH, "borsix.osdi").count("nmodel") == law.CODES
+
+
 # the compiled model against the law
 
 @pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
