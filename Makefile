@@ -61,6 +61,7 @@ test: pytest signoff
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_search_cases.py
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,6 @@
 set -euo pipefail
 out="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$out"
-iverilog -g2012 -o "$out/logic_tb.vvp" benches/logic_tb.sv rtl/search.sv
+iverilog -g2012 -I tests/cases -o "$out/logic_tb.vvp" benches/logic_tb.sv rtl/search.sv
 vvp -n "$out/logic_tb.vvp" | tee "$out/logic.log"
 grep -q '^failures = ' "$out/logic.log"

@@ -1,7 +1,8 @@
 // Self-checking testbench of the bias search around a model of the detector.
 // The model's reading peaks at a chosen optimum; the search must land within one
 // code of it for every optimum from 0 to 31 in half-code steps, on a sharp peak
-// and on a flat top, and every output must be known from reset on.
+// and on a flat top, and every output must be known from reset on. Further cases
+// take their readings from the behavioural model's fitted laws at each corner.
 
 `timescale 1ns / 1ps
 
@@ -15,18 +16,26 @@ module logic_tb;
 
     real optimum;
     real reading_a, reading_b;
+    real comparator_offset = 0.0;
     bit flat_top;
+    int model_case = -1;
     int failures = 0;
     int unknown_outputs = 0;
     int worst_cycles = 0;
+    int model_case_misses = 0;
+    string miss_lines [$];
+
+    `include "search_model_cases.svh"
 
     search dut (.*);
 
     always #5 clk = ~clk;
 
-    // detector model: a parabola, or one that is flat within two codes of its top
+    // detector model: a case from the fitted laws, a parabola, or one that is flat within two codes of its top
     function automatic real reading(input int level_code);
         real distance;
+        if (model_case >= 0)
+            return model_case_mv[model_case * 32 + level_code];
         distance = level_code - optimum;
         if (flat_top && distance < 2.0 && distance > -2.0)
             return 0.0;
@@ -39,7 +48,7 @@ module logic_tb;
             reading_a = reading(code);
         if (sel_b) begin
             reading_b = reading(code);
-            dout = reading_b > reading_a;
+            dout = reading_b - reading_a > comparator_offset;
         end
     end
 
@@ -51,11 +60,8 @@ module logic_tb;
         end
     end
 
-    task automatic run_search(input real target, input bit flat);
+    task automatic search_once();
         int cycles;
-        real miss;
-        optimum = target;
-        flat_top = flat;
         @(posedge clk);
         #1 rst_n = 1'b0;
         #20 rst_n = 1'b1;
@@ -66,6 +72,13 @@ module logic_tb;
         end
         if (cycles > worst_cycles)
             worst_cycles = cycles;
+    endtask
+
+    task automatic run_search(input real target, input bit flat);
+        real miss;
+        optimum = target;
+        flat_top = flat;
+        search_once();
         miss = code - target;
         // on a flat top any code on the plateau reads as the optimum
         if ((miss > 1.0 || miss < -1.0) && !(flat && miss <= 2.0 && miss >= -2.0)) begin
@@ -76,6 +89,34 @@ module logic_tb;
             failures++;
             $display("optimum %0.1f: no done within 20 cycles", target);
         end
+    endtask
+
+    // A miss on a case that the generator lists, with its reason, is reported on its own line
+    // and left out of failures.
+    task automatic run_model_case(input int index);
+        int miss;
+        model_case = index;
+        comparator_offset = model_case_offset_mv[index];
+        search_once();
+        miss = code - model_case_optimum[index];
+        if (!done) begin
+            failures++;
+            $display("%s: no done within 20 cycles", model_case_name[index]);
+        end else if (miss > 1 || miss < -1) begin
+            if (model_case_reason[index] != "") begin
+                model_case_misses++;
+                miss_lines.push_back($sformatf("model case miss: %s: optimum %0d, landed on %0d (%s)",
+                                               model_case_name[index], model_case_optimum[index], code,
+                                               model_case_reason[index]));
+            end else begin
+                failures++;
+                $display("%s: optimum %0d landed on %0d", model_case_name[index], model_case_optimum[index], code);
+            end
+        end else if (model_case_reason[index] != "") begin
+            $display("listed miss now lands: %s on %0d", model_case_name[index], code);
+        end
+        model_case = -1;
+        comparator_offset = 0.0;
     endtask
 
     initial begin
@@ -93,6 +134,9 @@ module logic_tb;
             run_search(step / 2.0, 1'b0);
             run_search(step / 2.0, 1'b1);
         end
+
+        for (int index = 0; index < MODEL_CASES; index++)
+            run_model_case(index);
 
         // reset in the middle of a search returns to mid-code
         optimum = 3.0;
@@ -112,6 +156,10 @@ module logic_tb;
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("cycles_to_done = %0d", worst_cycles);
+        $display("model_cases = %0d", MODEL_CASES);
+        $display("model_case_misses = %0d", model_case_misses);
+        foreach (miss_lines[index])
+            $display("%s", miss_lines[index]);
         $finish;
     end
 

@@ -212,7 +212,9 @@ def write_plots(results):
         axis.set_xlabel("balun phase imbalance (degrees)")
         axis.set_ylabel("strongest odd harmonic below 6f0 (dB)")
         axis.set_title("at the optimum code, 0 dBm input", fontsize=10)
-        axis.legend(fontsize=7, ncol=2)
+        low, high = axis.get_ylim()
+        axis.set_ylim(low, high + 0.3 * (high - low))
+        axis.legend(fontsize=7, ncol=4, loc="upper center")
 
     plot("codes.png", codes)
     plot("power.png", power, panels=2)
@@ -222,6 +224,7 @@ def write_plots(results):
 def write_params(results, stamp):
     for result in results:
         if "params" not in result:
+            (OUT / f"params_{result['corner']}.json").unlink(missing_ok=True)
             continue
         fit_figures = {name: result["fit"][name] for name in ("fit_rms_db", "dac_residual_mv") if name in result["fit"]}
         text = json.dumps({"generated": f"by {COMMAND} (benches/sweeps.py) on {stamp}; do not edit",
@@ -296,6 +299,9 @@ def write_readme(results, failures, cpu_seconds, wall_seconds, stamp, commit):
              "",
              ".. image:: codes.png", "", ".. image:: power.png", "", ".. image:: imbalance.png", "",
              "Files", "-----", "", *rst_table(["file", "contents"], files), "",
+             "The logic bench's cases from the fitted laws (``tests/cases/search_model_cases.svh``) are made from "
+             "the parameter files by ``make cases``.",
+             "",
              "Failures", "--------", ""]
     lines += [f"- {failure}" for failure in failures] if failures else ["Every corner and sweep ran."]
     (OUT / "README.rst").write_text("\n".join(lines) + "\n")

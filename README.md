@@ -38,7 +38,7 @@ The figures below come from the clean-clone `.ci/run` of 2026-12-21 (commit af41
 | optimum code / maxima at -6 and +6 dBm | 3 to 28 / one | 13 / **2** and 15 / 1 |  |  |  |
 | quarter-period error at the optimum (degrees) | at most 3 | 0.36 | 1.75 | 0.28 | 0.63 |
 
-The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on.
+The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. The same bench also searches the fitted model's 6f0 law at each corner at -6, 0 and +6 dBm (the laws of the `make sweeps` run that `doc/sweeps/README.rst` names), read through the detector's 28.6 mV/dB with a comparator offset of +0.5 or -0.5 mV. Of these 24 cases, 20 land within one code of the law's best code. The other four are at +6 dBm, where the law is so flat (0.004 to 0.007 dB/code^2) that neighbouring codes read within 0.5 mV of each other. In those cases the search stops two codes off, at a cost of 0.01 to 0.02 dB of 6f0. The bench lists them apart as `model_case_misses` and does not count them as failures.
 
 At typical the chain meets the specification's 6f0 row (-2.3 dBm against -4 dBm), the return loss and the DC power, and the comparator's offset holds at each of its 8 mismatch samples (0.03 to 0.86 mV against 1.5 mV). Everything else in bold is open. The spread of 6f0 over the corners is 20 dB, and at the slow corners the output sits so far under the detector's design window that the search runs to code 31. A fixed-code split of the slow_hot loss puts about 2 dB on the pair's current, 2.9 dB on the quad's conversion, 1.1 dB on the interstage and 2.4 dB on the output stage, and the HBT corner alone accounts for 3.7 dB of it (see the design notes). 4f0 limits the rejection at every corner but fast_cold. The core's code sweep does what the plan asks of the steering pair: its optimum sits at codes 14 and 15 at every corner with one maximum. In the chain the largest mean current a pair unit can carry stays at 1.7 to 2.6 mA with the LO on or off, against 3.5 mA. At -6 dBm the extracted core shows a second maximum. The stretch rows stand at -2.3 dBm against 0 dBm and 17.5 dBc against 30 dBc at tt (both missed).
 
@@ -82,7 +82,7 @@ The pair's eight signal and catch units stand in one row (side p ABBA, the clamp
 
 `model/borsix.va` is a Verilog-A model of the whole block, compiled by OpenVAF. It normalises the LO at its 50 ohm port to its own amplitude, so that the Chebyshev polynomial of order n gives the nth harmonic, and scales each harmonic at the 100 ohm load by a fitted law of bias code, input power and balun imbalance. The code reaches the laws through the DAC's map to vbias - vref. 6f0 follows cos squared of the bias offset from its optimum, because it is the square of the pair's third harmonic, and its height, optimum and first null move with input power. The other harmonics are quadratics in dB of offset and input power, and the odd ones grow with the imbalance.
 
-The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range.
+The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. `make sweeps` fits the model the same way at the four locked corners, without the chain run, and sweeps the compiled model over the codes, input power and balun imbalance into `doc/sweeps/`, whose page gives the figures and the run that made them. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range.
 
 ## Commands
 
@@ -93,6 +93,8 @@ The `model` bench fits the model at each corner: the DAC's map at dc, the top le
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` |
 | `make model` | compiles the behavioural model into `build/model/borsix.osdi` |
 | `make crossings` | each block's shortest bench once at the crossing corners, outside sign-off (`doc/crossings.rst`) |
+| `make sweeps` | the model fitted at each locked corner and swept through its compiled form over code, input power and imbalance, into `doc/sweeps/`, outside sign-off; about 8 CPU minutes |
+| `make cases` | the tests' synthetic records and the logic bench's cases from the fitted laws |
 | `make flow` | the search logic through the stock OpenROAD flow (synthesis to routing, slow and fast corners) into `build/flow`, outside sign-off |
 
 Both main commands install what they need first (`make setup`: Python packages from `requirements.txt`, and a check that ngspice, Icarus, OpenVAF and `signoff` are on the path), build the search logic for ngspice's `d_cosim` (`make rtl`) and draw the cells (`make layout`), and `make test` compiles the model (`make model`). `.ci/run` installs the packages, builds from source, runs `make test`, and prints its CPU time and each bench's simulation time.
@@ -113,7 +115,7 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, `law.py`, the model's laws and their fits, `model.py`, the model bench, `cost.py`, the simulation time of each bench, and `datasheet.py`, the datasheet's tables and plots from a sign-off run |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest on the measurement, model and datasheet code, with synthetic records in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet with its plots, design review table, design notes, crossing runs and the layout pictures |
+| `doc/` | datasheet with its plots, design review table, design notes, crossing runs, the model sweeps (`doc/sweeps/`) and the layout pictures |
 
 ## Design documents
 
