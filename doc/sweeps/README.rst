@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-This folder, this page included, is written by ``make sweeps`` (``benches/sweeps.py``). The present files come from its run on commit fab3183 on 2026-12-21, which took 7.8 CPU minutes (user and system, simulations included) and 4.6 minutes of wall time with at most two simulations at once.
+This folder, this page included, is written by ``make sweeps`` (``benches/sweeps.py``). The present files come from its run on commit 42bcbb2 on 2026-12-21, which took 7.5 CPU minutes (user and system, simulations included) and 4.3 minutes of wall time with at most two simulations at once.
 
 Method
 ------
@@ -43,6 +43,8 @@ file                    contents
 ``power.png``           6f0 and the worst harmonic against input power
 ``imbalance.png``       the strongest odd harmonic below 6f0 against imbalance, at 0 and 1 dB
 ======================  =====================================================================
+
+The logic bench's cases from the fitted laws (``tests/cases/search_model_cases.svh``) are made from the parameter files by ``make cases``.
 
 Failures
 --------
