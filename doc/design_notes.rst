@@ -193,6 +193,12 @@ Bias loop
 
 **The latch set the comparator's offset.** With the input pair's sources on ``vddl`` and no tail, the StrongARM gave 0.3 to 12 mV of offset over 8 mismatch samples (``comparator`` at tt), because the pair gave little gain ahead of the latch's own mismatch. A PMOS preamplifier (gain about 6 at tt) now drives the latch through coupling capacitors whose far ends are shorted while ``sel_a`` is high. Both holds track the same reading then (switch B closes with ``sel_a`` or the clock), so the capacitors store the preamplifier's offset, and the short opens on the edge that opens A. Half-size dummy switches on the complementary gates take up each switch's charge. The preamplifier sits between the holds and the latch, so the latch's current-source tail no longer couples into the holds as it did in the first cut. The iterations that led here were run in scratch decks outside the project, and their figures are not recorded.
 
+**The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain then settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
+
+**The code steps were too small for the comparator.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature was 0.023 dB a code squared at tt, so those two readings differed by 0.07 dB, about 2 mV at the detector's design slope and only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. The plan's rule asks 2 k d squared to clear the whole comparison error. The DAC's reference resistor went from 60 to 42 um, which makes the step about 7.6 to 8.1 mV at tt, and the vbias leg's top resistor from 11 to 10 um, so the optimum stays at code 15. The curvature at tt rose to 0.043 dB a code squared (``core`` at tt).
+
+**The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector, with and without KLU, while a 1.2 ps ceiling or 100 Mohm from every node to ground (``rshunt``) ran through. The chain now carries ``rshunt=1e8``, which moves 6f0 by 0.002 dB. KLU also stopped the slow_cold chain at 95 ns, so the chain keeps ngspice's default solver.
+
 Layout
 ------
 
