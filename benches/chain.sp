@@ -37,11 +37,12 @@ rload rf_out_p rf_out_n 100
 .save v(xdut.xoutput.c7) v(xdut.xoutput.c8) v(xdut.xoutput.e7_1) v(xdut.xoutput.e8_1) v(xdut.xoutput.b7) v(xdut.xoutput.b8) v(xdut.xoutput.vcas)
 .save v(xdut.xquadrature.wp) v(xdut.xquadrature.wn)
 
-* Trapezoidal steps of at most 1.25 ps hold 6f0 within 0.06 dB of a 0.5 ps gear run
-* (2 ps read it 0.25 dB low). With the LO off nothing fast moves but the logic's edges.
-.param tstep_max={lo > 0.5 ? 1.25p : 20p}
-* 100 Mohm from every node to ground: without it the slow_hot run stopped on a
-* quad collector at a clock edge, with its step cut to zero
+* Trapezoidal steps of at most 2 ps read 6f0 0.25 dB under a 0.5 ps gear run. At
+* 1.25 ps (0.06 dB) the slow_hot run stopped at a clock edge with its step cut to
+* zero, whatever the solver, gmin or Newton limit. With the LO off nothing fast
+* moves but the logic's edges.
+.param tstep_max={lo > 0.5 ? 2p : 20p}
+* 100 Mohm from every node to ground, as in the cell benches; it moves 6f0 by 0.002 dB
 .option method=trap reltol=1e-3 rshunt=1e8
 .tran 1p 124n 0 {tstep_max}
 .control

@@ -37,7 +37,7 @@ WINDOW_PERIODS = 8
 IMBALANCE = (0.5, 1.1)
 SWEEP_TIME = 1.5e-9
 # the chain's trapezoidal step, so that the fitted 6f0 and the chain's read alike
-STEP_MAX = "1.25p"
+STEP_MAX = "2p"
 SWEEP_PERIODS = 4
 
 

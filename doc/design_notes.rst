@@ -8,7 +8,7 @@ Chain bench
 
 **The first chain run timed out.** With gear integration and 1 ps steps, one chain run at tt needed more than 20 CPU minutes and was stopped by its time limit. About 130 PSP MOS devices (bias DAC, sampler, kit buffers) are evaluated at every Newton iteration, at roughly 2 ms an iteration, and the 24 GHz output holds the step near 1 ps for the whole 140 ns. Trapezoidal integration at 2 ps holds 6f0 within 0.1 dB of a 0.5 ps gear run, where gear at 2 ps damps it by 2.4 dB and trapezoidal at 3 ps loses 0.5 dB. The chain now runs trapezoidal at 2 ps with reltol 1e-3, about 10.5 CPU minutes at tt.
 
-**The 2 ps chain read 6f0 0.25 dB low.** On the extracted core the claim above no longer held. The first 19 ns of the chain at tt (code 16, 6f0 over 9 to 13 ns) gave -2.16 dBm with trapezoidal steps of 2 ps, -2.03 at 1.5 ps, -1.96 at 1.25 ps, -1.91 at 1 ps and -1.84 at 0.5 ps, against -1.91 dBm from a 0.5 ps gear run. The error falls as the square of the step, as it should for trapezoidal integration. Larger steps did not help either way. With trtol at its default ngspice holds the step near 2 ps by truncation error alone, and a 3 or 4 ps ceiling changed nothing, because any XSPICE device in the circuit lowers trtol to 1. Raising it back (``set xtrtol=7``) let the step grow and lost 0.5 dB at 3 ps and 1.2 dB at 4 ps. The chain now runs at 1.25 ps, 0.06 dB from the gear run, and the core sweep stays at 2 ps because its rows are codes and ratios. A profile of the same 19 ns (``perf``, ``.option acct``) puts 45% of the time in the PSP model's evaluation, 17% in factoring the matrix with the default solver, and most of the rest in the HBTs. KLU factors the 1288-equation matrix in half the time (131 to 109 CPU seconds for 30 ns), and abstol 1e-10 saves 6% of the Newton iterations without moving 6f0 by more than 0.001 dB. The whole chain at tt then takes 464 CPU seconds for 124 ns, with the reset and the settling after ``done`` shortened by 16 ns. With the LO off only the logic's edges need small steps, so that case runs with a 20 ps ceiling in 34 CPU seconds instead of about 5 minutes.
+**The 2 ps chain reads 6f0 0.25 dB low.** On the extracted core the claim above no longer holds. The first 19 ns of the chain at tt (code 16, 6f0 over 9 to 13 ns) gave -2.16 dBm with trapezoidal steps of 2 ps, -2.03 at 1.5 ps, -1.96 at 1.25 ps, -1.91 at 1 ps and -1.84 at 0.5 ps, against -1.91 dBm from a 0.5 ps gear run. The error falls as the square of the step, as it should for trapezoidal integration. Larger steps did not help either way. With trtol at its default ngspice holds the step near 2 ps by truncation error alone, and a 3 or 4 ps ceiling changed nothing, because any XSPICE device in the circuit lowers trtol to 1. Raising it back (``set xtrtol=7``) let the step grow and lost 0.5 dB at 3 ps and 1.2 dB at 4 ps. A 1.25 ps ceiling holds 6f0 within 0.06 dB of the gear run, but it could not be kept (next note), so the chain and the model bench's core runs stay at 2 ps, and their 6f0 reads about 0.25 dB under the fine runs. A profile of the same 19 ns (``perf``, ``.option acct``) puts 45% of the time in the PSP model's evaluation, 17% in factoring the matrix with the default solver, and most of the rest in the HBTs. KLU factors the 1288-equation matrix in half the time (131 to 109 CPU seconds for 30 ns), and abstol 1e-10 saves 6% of the Newton iterations without moving 6f0 by more than 0.001 dB, but neither is kept (next note). The reset and the settling after ``done`` are 16 ns shorter, because 6f0 settles within 0.03 dB by 8 ns after the start and within 0.01 dB by 4 ns after ``done`` at every corner of the last clean-clone run. With the LO off only the logic's edges need small steps, so that case runs with a 20 ps ceiling in 34 CPU seconds instead of about 5 minutes.
 
 **The search ends at the top code.** At tt and slow_cold the chain's search settles at code 31. The DAC spans 0.89 to 1.01 V at tt, while the pair's 6f0 keeps rising to about 1.3 V, where the pair would carry 3.7 mA per emitter and forward-bias its base-collector junctions by 0.4 V. We kept the DAC under the rated current and accept that the optimum lies above its range for now. The optimum is also flat (about 30 dB/V^2), so a step of 0.05 to 0.15 dB per code near it would need 40 to 70 mV per code, which 32 codes of a Vbe bias cannot span. A larger pair that reaches its second maximum within the rated current density is the next step.
 
@@ -193,11 +193,11 @@ Bias loop
 
 **The latch set the comparator's offset.** With the input pair's sources on ``vddl`` and no tail, the StrongARM gave 0.3 to 12 mV of offset over 8 mismatch samples (``comparator`` at tt), because the pair gave little gain ahead of the latch's own mismatch. A PMOS preamplifier (gain about 6 at tt) now drives the latch through coupling capacitors whose far ends are shorted while ``sel_a`` is high. Both holds track the same reading then (switch B closes with ``sel_a`` or the clock), so the capacitors store the preamplifier's offset, and the short opens on the edge that opens A. Half-size dummy switches on the complementary gates take up each switch's charge. The preamplifier sits between the holds and the latch, so the latch's current-source tail no longer couples into the holds as it did in the first cut. The iterations that led here were run in scratch decks outside the project, and their figures are not recorded.
 
-**The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain then settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
+**The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain (then at 1.25 ps steps) settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
 
 **The code steps were too small for the comparator.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature was 0.023 dB a code squared at tt, so those two readings differed by 0.07 dB, about 2 mV at the detector's design slope and only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. The plan's rule asks 2 k d squared to clear the whole comparison error. The DAC's reference resistor went from 60 to 42 um, which makes the step about 7.6 to 8.1 mV at tt, and the vbias leg's top resistor from 11 to 10 um, so the optimum stays at code 15. The curvature at tt rose to 0.043 dB a code squared (``core`` at tt).
 
-**The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector, with and without KLU, while a 1.2 ps ceiling or 100 Mohm from every node to ground (``rshunt``) ran through. The chain now carries ``rshunt=1e8``, which moves 6f0 by 0.002 dB. KLU also stopped the slow_cold chain at 95 ns, so the chain keeps ngspice's default solver.
+**The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector (``Timestep too small``), with KLU, with abstol 1e-10 and with the default solver alike. With 100 Mohm from every node to ground (``rshunt``) the same run passed 65 ns and stopped at 95 ns instead, and neither gmin 1e-11 nor a Newton limit of 50 moved that point. KLU also stopped the slow_cold run at 95 ns. A 2 ps ceiling with the shunts ran through at slow_hot, as 2 ps had in every run of the last three clean-clone runs, so the chain keeps 2 ps, the default solver and the shunts, which move 6f0 by 0.002 dB. The cause at 1.25 ps is not traced, and the 0.25 dB that 2 ps costs stands in ``signoff/pending``.
 
 Layout
 ------
