@@ -7,7 +7,7 @@ The whole multiplication happens in one bootstrapped Gilbert cell. The balun dri
 
 The best bias moves with input power, process and temperature, so the block searches its 5-bit bias code after each reset. A peak detector on the output, a sampled comparator and a small SystemVerilog state machine compare the output at two neighbouring codes per step and binary-search from mid-code. The result is held until the next reset.
 
-The pair, the quad and the output stage are drawn, and every bench simulates their extracted netlists (capacitance only). The bias DAC, the detector, the comparator and the kit cells between the logic and the analog blocks are schematic. The balun, the quadrature network and the two tanks are lumped models, and the search logic has not been through the place-and-route flow yet.
+The pair, the quad and the output stage are drawn, and every bench simulates their extracted netlists (capacitance only). The bias DAC, the detector, the comparator and the kit cells between the logic and the analog blocks are schematic. The balun, the quadrature network and the two tanks are lumped models. The search logic goes through the kit's stock OpenROAD flow, and a Verilog-A model fitted at each corner gives the harmonics against code, input power and balun imbalance.
 
 Block diagram
 -------------
@@ -132,7 +132,7 @@ The figures below come from the sign-off run of commit 35e333f (2026-12-21), mad
 
 .. end generated run
 
-The table gives every row of the specification with its limit and its figure at each sign-off corner. A blank cell is a corner at which the row is not run. A bold figure misses its limit, and a row that misses at any corner reads missed. ``signoff/pending`` gives the attempts and analysis behind each missed row. Rows whose bench is not built yet (the Verilog-A model and the place-and-route flow) read not measured.
+The table gives every row of the specification with its limit and its figure at each sign-off corner. A blank cell is a corner at which the row is not run. A bold figure misses its limit, and a row that misses at any corner reads missed. ``signoff/pending`` gives the attempts and analysis behind each missed row.
 
 The source column names the bench and the label that signoff gives the figure. signoff labels every chain and core figure schematic, because those benches also hold schematic blocks (the bias DAC, the detector and kit cells) beside the extracted pair, quad and output stage. A logic figure is configured, which means it is taken as the Icarus testbench prints it. Each rejection row is followed by the worst harmonic of the same runs before the search, read while the reset holds code 16 (chain figure ``rej_untrimmed_dbc``).
 
@@ -422,7 +422,7 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
 
 .. end generated balance
 
-The plot below gives the harmonics at the load at the optimum code of the core bench's sweeps at -6, 0 and +6 dBm input, read from the bench's records. The chain itself runs at 0 dBm only, and a finer sweep over input power waits for the Verilog-A model.
+The plot below gives the harmonics at the load at the optimum code of the core bench's sweeps at -6, 0 and +6 dBm input, read from the bench's records. The chain itself runs at 0 dBm only. The model sweeps below give the same levels in 1 dB steps at every corner.
 
 .. begin generated plot_power, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
@@ -715,6 +715,21 @@ The bias DAC, the detector, the comparator and the logic are not drawn yet, and 
    :width: 640
 
    ``cascode_out``: transconductor and cascode rows, each its own mirror image about the differential axis. Drawn by ``layout/core.py`` and pictured by ``layout/picture.py``.
+
+Behavioural model
+-----------------
+
+``model/borsix.va`` is a Verilog-A model of the block for system simulation, compiled by OpenVAF. It takes the LO at its 50 ohm port, normalises it to its own amplitude and draws each harmonic at the 100 ohm load from the Chebyshev polynomial of that order, scaled by a fitted law of bias code, input power and balun imbalance. 6f0 follows cos squared of the bias offset from its optimum, and the odd harmonics grow with the imbalance. The ``model`` bench fits it at each corner from the DAC's map and the RF core at a few codes and powers, sweeps all 32 codes through the compiled model and compares it with the transistors of its own chain run (rows ``search`` and ``model_agreement`` above). ``make sweeps`` records the model over code, over input power from -6 to +6 dBm and over imbalance at each corner in ``doc/sweeps/``, whose page names the run that made them.
+
+.. figure:: sweeps/codes.png
+   :width: 640
+
+   6f0 of the fitted model against code at each corner, 0 dBm (``make sweeps``, see ``doc/sweeps/README.rst``).
+
+.. figure:: sweeps/power.png
+   :width: 640
+
+   Harmonics of the fitted model against input power at the optimum code, each corner (``make sweeps``).
 
 Regenerating the tables and plots
 ---------------------------------
