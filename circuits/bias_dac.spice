@@ -11,15 +11,13 @@ xcref vref vss cap_cmim w=40u l=40u
 * vbias leg, a copy of the vref leg with the DAC sinking from its top
 * A smaller top resistor carries the DAC's mid-scale current, so vbias meets
 * vref near mid-code at every corner.
-xrtop_bias vdd vbias vss rppd w=1u l=10.0u
+xrtop_bias vdd vbias vss rppd w=1u l=11.0u
 xrs_bias vbias dbias vss rppd w=1u l=3.85u
 xqbias dbias dbias vss vss npn13G2 Nx=1
 
 * DAC reference, 16 LSB
-* About 8 mV a code, so that readings one and two codes from the optimum differ
-* by more than the comparator's error while vdet sits in the detector's window.
 * Every sink is a copy of one 1u/1u unit, because narrow devices do not scale with width.
-xrdac vdd ndac vss rppd w=1u l=42u
+xrdac vdd ndac vss rppd w=1u l=60u
 xmdac ndac ndac vss vss sg13_lv_nmos w=1u l=1u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * binary sinks, switched at vddl

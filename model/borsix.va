@@ -2,8 +2,8 @@
 // into a 100 ohm differential load out, for a bias code, input power and balun imbalance.
 // The input is normalised to its own amplitude, x = cos(w0 t + phi), so that the
 // Chebyshev polynomial T_n(x) is cos(n (w0 t + phi)), and each harmonic's level
-// comes from the fitted laws below. The defaults are the fit at typical from make sweeps
-// (doc/sweeps/params_tt.json); the model bench fits each corner afresh.
+// comes from the fitted laws below. The defaults are the fit at typical; the model bench
+// fits each corner afresh.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -26,20 +26,20 @@ module borsix(rf_in, rf_out_p, rf_out_n);
     parameter real amplitude_floor = 1e-6 from (0:inf);
 
     // DAC map, vbias - vref in V against the code
-    parameter real dac_offset = -0.1022;
-    parameter real dac_step = 0.007682 from (0:inf);
-    parameter real dac_bend = -1.924e-07;
+    parameter real dac_offset = -0.07199;
+    parameter real dac_step = 0.005723 from (0:inf);
+    parameter real dac_bend = -6.193e-08;
 
     // 6f0 at the load: height in dBm, optimum offset and first null in V, each a law of input power in dBm
-    parameter real peak_dbm = -1.928;
-    parameter real peak_slope = 1.126;
-    parameter real peak_bend = -0.09878;
-    parameter real optimum_v = 0.011;
-    parameter real optimum_slope = 0.0003813;
-    parameter real optimum_bend = -0.0001111;
-    parameter real null_v = 0.1774 from (0:inf);
-    parameter real null_slope = 0.08644;
-    parameter real null_bend = 0.001747;
+    parameter real peak_dbm = -2.182;
+    parameter real peak_slope = 1.128;
+    parameter real peak_bend = -0.09828;
+    parameter real optimum_v = 0.0108;
+    parameter real optimum_slope = 0.0004567;
+    parameter real optimum_bend = -0.0001013;
+    parameter real null_v = 0.1793 from (0:inf);
+    parameter real null_slope = 0.08558;
+    parameter real null_bend = 0.001177;
 
     // input power range of the fit; below it every harmonic falls by its order in dB per dB
     parameter real pin_min = -6;
@@ -47,19 +47,19 @@ module borsix(rf_in, rf_out_p, rf_out_n);
 
     // other harmonics at the load: dBm at zero offset and 0 dBm, per V and V^2 of offset, per dB and dB^2
     // of input power, and per V dB of the two together
-    parameter real h1_dbm = -67.2, h1_bias = -28.21, h1_bias2 = 707.4, h1_slope = 0.4861, h1_bend = -0.01453, h1_cross = 7.39;
-    parameter real h2_dbm = -24.32, h2_bias = 1.771, h2_bias2 = -17, h2_slope = 0.004927, h2_bend = -0.02943, h2_cross = 0.292;
-    parameter real h3_dbm = -56.12, h3_bias = -57.69, h3_bias2 = 882.5, h3_slope = 0.3108, h3_bend = 0.04925, h3_cross = 2.666;
-    parameter real h4_dbm = -19.87, h4_bias = 7.12, h4_bias2 = -235, h4_slope = 0.2914, h4_bend = -0.06712, h4_cross = 1.475;
-    parameter real h5_dbm = -37.24, h5_bias = 89.43, h5_bias2 = -846.3, h5_slope = 1.894, h5_bend = -0.1631, h5_cross = -10.64;
-    parameter real h7_dbm = -51.09, h7_bias = -22.62, h7_bias2 = -183.6, h7_slope = 1.501, h7_bend = 0.03251, h7_cross = 5.07;
-    parameter real h8_dbm = -21.95, h8_bias = 9.503, h8_bias2 = -1534, h8_slope = 1.669, h8_bend = -0.1895, h8_cross = 9.045;
+    parameter real h1_dbm = -67.16, h1_bias = -29.2, h1_bias2 = 898.7, h1_slope = 0.5139, h1_bend = 0.006562, h1_cross = 9.663;
+    parameter real h2_dbm = -24.34, h2_bias = 1.562, h2_bias2 = -8.445, h2_slope = -0.007116, h2_bend = -0.02846, h2_cross = 0.2665;
+    parameter real h3_dbm = -55.71, h3_bias = -77.46, h3_bias2 = 833.3, h3_slope = 0.2994, h3_bend = 0.04754, h3_cross = 2.431;
+    parameter real h4_dbm = -19.8, h4_bias = 6.985, h4_bias2 = -227.7, h4_slope = 0.2539, h4_bend = -0.06329, h4_cross = 1.371;
+    parameter real h5_dbm = -36.93, h5_bias = 89.55, h5_bias2 = -870.2, h5_slope = 1.821, h5_bend = -0.1626, h5_cross = -11.83;
+    parameter real h7_dbm = -51.77, h7_bias = -29.54, h7_bias2 = -247.3, h7_slope = 1.446, h7_bend = 0.05341, h7_cross = 6.044;
+    parameter real h8_dbm = -19.88, h8_bias = -23.53, h8_bias2 = -2583, h8_slope = 1.701, h8_bend = -0.3428, h8_cross = 44.84;
 
     // odd harmonics' peak volts at the load per unit of complex imbalance, |ratio of the halves - 1|
-    parameter real h1_imbalance = 0.02009 from [0:inf);
-    parameter real h3_imbalance = 0.1019 from [0:inf);
-    parameter real h5_imbalance = 0.2428 from [0:inf);
-    parameter real h7_imbalance = 0.02257 from [0:inf);
+    parameter real h1_imbalance = 0.02078 from [0:inf);
+    parameter real h3_imbalance = 0.1043 from [0:inf);
+    parameter real h5_imbalance = 0.2562 from [0:inf);
+    parameter real h7_imbalance = 0.02296 from [0:inf);
 
     analog function real volts;
         input level, ohms;

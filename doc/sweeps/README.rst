@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-This folder, this page included, is written by ``make sweeps`` (``benches/sweeps.py``). The present files come from its run on commit efa5e9c on 2026-12-21, which took 15.9 CPU minutes (user and system, simulations included) and 8.1 minutes of wall time with at most two simulations at once.
+This folder, this page included, is written by ``make sweeps`` (``benches/sweeps.py``). The present files come from its run on commit 42bcbb2 on 2026-12-21, which took 7.5 CPU minutes (user and system, simulations included) and 4.3 minutes of wall time with at most two simulations at once.
 
 Method
 ------
@@ -14,13 +14,13 @@ Figures
 =========  ============  =========  ===========  =====================  ======  =====================  ====================  =====================
 corner     optimum code  6f0 (dBm)  law optimum  curvature (dB/code^2)  maxima  worst at -6 dBm (dBc)  worst at 0 dBm (dBc)  worst at +6 dBm (dBc)
 =========  ============  =========  ===========  =====================  ======  =====================  ====================  =====================
-tt         15            -1.93      14.74        0.0401                 1       11.7 (4f0)             17.9 (4f0)            19.4 (8f0)
-slow_cold  14            -4.99      14.29        0.0215                 1       9.2 (4f0)              13.4 (4f0)            15.2 (4f0)
-slow_hot   14            -10.42     14.18        0.0229                 1       5.0 (4f0)              10.9 (4f0)            13.6 (4f0)
-fast_cold  16            6.05       15.65        0.0616                 1       10.8 (2f0)             19.2 (8f0)            21.7 (8f0)
+tt         14            -2.19      14.47        0.0218                 1       11.1 (4f0)             17.6 (4f0)            21.2 (8f0)
+slow_cold  14            -5.24      13.78        0.0118                 1       8.5 (4f0)              12.9 (4f0)            14.6 (4f0)
+slow_hot   15            -10.66     15.24        0.0140                 1       4.4 (4f0)              10.4 (4f0)            13.1 (4f0)
+fast_cold  15            5.74       15.14        0.0320                 1       10.7 (2f0)             19.0 (8f0)            22.3 (8f0)
 =========  ============  =========  ===========  =====================  ======  =====================  ====================  =====================
 
-The compiled model's 6f0 stays within 0.0070 dB of the law at every code.
+The compiled model's 6f0 stays within 0.0026 dB of the law at every code.
 
 .. image:: codes.png
 

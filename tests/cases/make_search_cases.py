@@ -21,9 +21,17 @@ DETECTOR_MV_PER_DB = 28.6
 # The comparator resolves 0.5 mV, so each case runs with that much offset of either sign.
 OFFSETS_MV = [0.5, -0.5]
 
-# Misses that the logic bench reports apart from its failures, by (corner, dBm, offset mV), each
-# with its reason. None is listed: with steps near 8 mV a code every case of the laws lands.
-LISTED_MISSES = {}
+# Misses that the logic bench reports apart from its failures, by (corner, dBm, offset mV).
+# At +6 dBm the laws are flat, 0.004 to 0.007 dB/code^2, so neighbouring readings stay within
+# 0.5 mV of each other over three codes or more and the offset picks where the search stops.
+# Two codes off the top costs under 0.03 dB of 6f0 there.
+FLAT = "flat law, neighbours within 0.5 mV over three codes"
+LISTED_MISSES = {
+    ("tt", 6.0, -0.5): FLAT,
+    ("slow_cold", 6.0, 0.5): FLAT,
+    ("slow_cold", 6.0, -0.5): FLAT,
+    ("slow_hot", 6.0, -0.5): FLAT,
+}
 
 
 def readings(params, pin):

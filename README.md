@@ -38,7 +38,7 @@ The figures below come from the clean-clone `.ci/run` of 2026-12-21 (commit af41
 | optimum code / maxima at -6 and +6 dBm | 3 to 28 / one | 13 / **2** and 15 / 1 |  |  |  |
 | quarter-period error at the optimum (degrees) | at most 3 | 0.36 | 1.75 | 0.28 | 0.63 |
 
-The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. The same bench also searches the fitted model's 6f0 law at each corner at -6, 0 and +6 dBm (the laws of the `make sweeps` run that `doc/sweeps/README.rst` names), read through the detector's 28.6 mV/dB with a comparator offset of +0.5 or -0.5 mV. All 24 of these cases land within one code of the law's best code. With the earlier DAC step of 5.7 mV a code, four of them at +6 dBm stopped two codes off, because the law there was too flat for 0.5 mV decisions. The generator keeps a list for such misses, and the bench reports them apart as `model_case_misses`.
+The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. The same bench also searches the fitted model's 6f0 law at each corner at -6, 0 and +6 dBm (the laws of the `make sweeps` run that `doc/sweeps/README.rst` names), read through the detector's 28.6 mV/dB with a comparator offset of +0.5 or -0.5 mV. Of these 24 cases, 20 land within one code of the law's best code. The other four are at +6 dBm, where the law is so flat (0.004 to 0.007 dB/code^2) that neighbouring codes read within 0.5 mV of each other. In those cases the search stops two codes off, at a cost of 0.01 to 0.02 dB of 6f0. The bench lists them apart as `model_case_misses` and does not count them as failures.
 
 At typical the chain meets the specification's 6f0 row (-2.3 dBm against -4 dBm), the return loss and the DC power, and the comparator's offset holds at each of its 8 mismatch samples (0.03 to 0.86 mV against 1.5 mV). Everything else in bold is open. The spread of 6f0 over the corners is 20 dB, and at the slow corners the output sits so far under the detector's design window that the search runs to code 31. A fixed-code split of the slow_hot loss puts about 2 dB on the pair's current, 2.9 dB on the quad's conversion, 1.1 dB on the interstage and 2.4 dB on the output stage, and the HBT corner alone accounts for 3.7 dB of it (see the design notes). 4f0 limits the rejection at every corner but fast_cold. The core's code sweep does what the plan asks of the steering pair: its optimum sits at codes 14 and 15 at every corner with one maximum. In the chain the largest mean current a pair unit can carry stays at 1.7 to 2.6 mA with the LO on or off, against 3.5 mA. At -6 dBm the extracted core shows a second maximum. The stretch rows stand at -2.3 dBm against 0 dBm and 17.5 dBc against 30 dBc at tt (both missed).
 
