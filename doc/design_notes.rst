@@ -195,7 +195,7 @@ Bias loop
 
 **The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain (then at 1.25 ps steps) settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
 
-**The code steps are too small for the comparator at the slow corners.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature is 0.023 dB a code squared at tt, so those two readings differ by about 0.07 dB, 2 mV at the detector's design slope but only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. The plan's rule asks 2 k d squared to clear the whole comparison error. We tried a reference resistor of 42 um instead of 60 um, with the vbias leg's top resistor at 10 um instead of 11 um to keep the optimum at code 15 (clean-clone run of commit 35f862c). The step became 7.6 to 8.1 mV at tt, and the search then settled within one code of the model's optimum at every corner (row ``search``). But the step follows the corner the wrong way, 9.1 to 9.7 mV at fast_cold against 5.9 to 6.2 mV at slow_hot, so at fast_cold the code range reached past both nulls of the 6f0 law and the core sweep showed three maxima (row ``core_maxima``), and at tt the bias residual 10 ns after an 8-code jump rose to 0.125 code (row ``bias_settling``, 0.1). Both rows had been met, so the DAC went back to 60 um and 11 um. A step that holds within about 20% over the corners, near 7 mV, would meet all three rows. The reference current now follows vdd less a Vgs over the reference resistor, so a reference that takes out the supply and the NMOS threshold is the next step.
+**Larger code steps broke two rows.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature is 0.023 dB a code squared at tt and 0.012 at slow_cold, so those two readings differ by about 0.07 dB, 2 mV at the detector's design slope but only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. While the comparator still drifted (the note above), the search missed the model's optimum by 2 to 17 codes, and larger steps looked necessary. We tried a reference resistor of 42 um instead of 60 um, with the vbias leg's top resistor at 10 um instead of 11 um to keep the optimum at code 15 (clean-clone run of commit 35f862c). The step became 7.6 to 8.1 mV at tt, and the search settled within one code of the model's optimum at every corner. But the step follows the corner the wrong way, 9.1 to 9.7 mV at fast_cold against 5.9 to 6.2 mV at slow_hot, so at fast_cold the code range reached past both nulls of the 6f0 law and the core sweep showed three maxima (row ``core_maxima``), and at tt the bias residual 10 ns after an 8-code jump rose to 0.125 code (row ``bias_settling``, 0.1). Both rows had been met, so the DAC went back to 60 um and 11 um. With the settled comparator the 5.7 mV steps land within one code of the model's optimum too: the model bench gave 0 codes at tt and slow_cold and 1 at slow_hot and fast_cold (``signoff sim signoff/borsix.toml model --corner C`` on commit 42c9a84). The margin at slow_hot is small, because a 0.3 mV difference is below the comparator's 0.5 mV design resolution. A step that holds within about 20% over the corners, near 7 mV, would give the search its margin without the extra maxima. The reference current follows vdd less a Vgs over the reference resistor, so a reference that takes out the supply and the NMOS threshold is the next step.
 
 **The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector (``Timestep too small``), with KLU, with abstol 1e-10 and with the default solver alike. With 100 Mohm from every node to ground (``rshunt``) the same run passed 65 ns and stopped at 95 ns instead, and neither gmin 1e-11 nor a Newton limit of 50 moved that point. KLU also stopped the slow_cold run at 95 ns. A 2 ps ceiling with the shunts ran through at slow_hot, as 2 ps had in every run of the last three clean-clone runs, so the chain keeps 2 ps, the default solver and the shunts, which move 6f0 by 0.002 dB. The cause at 1.25 ps is not traced, and the 0.25 dB that 2 ps costs stands in ``signoff/pending``.
 
