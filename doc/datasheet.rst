@@ -121,14 +121,14 @@ Power-up and the bias search
 
 Hold ``rst_n`` low while ``vdd`` and ``vddl`` come up, apply the LO and run ``clk``, then release ``rst_n``. The search starts at code 16 and takes two clock cycles a step. In each step it holds a detector reading at code c and one at c+1, then moves c by 8, 4, 2 and 1 codes towards the larger reading. A fifth comparison keeps the better of the last two codes, and ``done`` rises within 12 cycles of the reset's release (120 ns at 100 MHz). The code does not follow temperature or input power afterwards. A new search needs a new reset.
 
-With no LO during the search the comparator's offset decides every step, and the code runs to an end of the range (the settled code with the LO off is listed under the design rows). Release ``rst_n`` only once the LO has settled, and assert it again whenever the LO has been switched off or its level changed.
+With no LO during the search the comparator's offset decides every step, and the code lands wherever that leads (code 31 at three corners and 16 at slow_cold in the run below, listed under the design rows). Release ``rst_n`` only once the LO has settled, and assert it again whenever the LO has been switched off or its level changed.
 
 Electrical characteristics
 --------------------------
 
 .. begin generated run, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
-The figures below come from the sign-off run of commit 35e333f (2026-12-21), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
+The figures below come from the sign-off run of commit 6234c56 (2026-12-21), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
 
 .. end generated run
 
@@ -154,7 +154,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        whole circuit with its search, 6f0 output at typical
      - at least -4 dBm
-     - -2.3
+     - -2.1
      -
      -
      -
@@ -164,19 +164,19 @@ The source column names the bench and the label that signoff gives the figure. s
 
        search from mid-code settles within one code of the optimum of a full 32-code model sweep
      - at most 1 codes
-     -
-     -
-     -
-     -
-     - model
-     - not measured
+     - 0.00
+     - 0.00
+     - 1.00
+     - 1.00
+     - model, schematic
+     - met
    * - ``pout6``
 
        6f0 output power after the search, 4 GHz 0 dBm input
      - at least -4 dBm
-     - -2.3
-     - **-9.2**
-     - **-14.7**
+     - -2.1
+     - **-5.2**
+     - **-10.6**
      - +5.7
      - chain, schematic
      - missed
@@ -184,9 +184,9 @@ The source column names the bench and the label that signoff gives the figure. s
 
        every harmonic f0 to 8f0 other than 6f0 below 6f0, after the search
      - at least 20 dBc
-     - **17.5**
-     - **9.8**
-     - **7.3**
+     - **17.7**
+     - **13.0**
+     - **10.4**
      - **18.7**
      - chain, schematic
      - missed
@@ -202,7 +202,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        rejection with 0.5 dB / 1.1 degree balun imbalance plus mismatch, after the search
      - at least 17 dBc
-     - **14.0** to 17.9 (8 samples)
+     - **16.4** to 18.0 (8 samples)
      -
      -
      -
@@ -210,7 +210,7 @@ The source column names the bench and the label that signoff gives the figure. s
      - missed
    * - ``rejection_imbalance``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 17.1 to 18.1 (8 samples)
+     - 17.0 to 18.1 (8 samples)
      -
      -
      -
@@ -220,9 +220,9 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output at 22 and 26 GHz after a fresh search
      - at least -7 dBm
-     - +1.3 at 22 GHz, **-9.2** at 26 GHz
-     - -4.2 at 22 GHz, **-14.5** at 26 GHz
-     - -6.6 at 22 GHz, **-20.6** at 26 GHz
+     - +1.8 at 22 GHz, -6.9 at 26 GHz
+     - -0.4 at 22 GHz, **-10.9** at 26 GHz
+     - -5.4 at 22 GHz, **-17.7** at 26 GHz
      - +7.5 at 22 GHz, +1.5 at 26 GHz
      - chain, schematic
      - missed
@@ -250,17 +250,17 @@ The source column names the bench and the label that signoff gives the figure. s
 
        Verilog-A model against the transistors on 6f0 output power
      - at most 1.5 dB
-     -
-     -
-     -
-     -
-     - model
-     - not measured
+     - 0.1
+     - 0.1
+     - 0.0
+     - 0.0
+     - model, schematic
+     - met
    * - ``pout6_stretch``
 
        stretch: 6f0 output at typical
      - at least 0 dBm
-     - **-2.3**
+     - **-2.1**
      -
      -
      -
@@ -270,7 +270,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stretch: rejection at typical
      - at least 30 dBc
-     - **17.5**
+     - **17.7**
      -
      -
      -
@@ -310,32 +310,32 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stock OpenROAD flow, routed with no violation
      - at most 0
+     - 0
      -
      -
      -
-     -
-     - flow
-     - not measured
+     - flow, configured
+     - met
    * - ``flow_setup``
 
        worst setup slack at slow and fast corners, 5% derate
      - at least 0 ns
+     - 6.39
      -
      -
      -
-     -
-     - flow
-     - not measured
+     - flow, configured
+     - met
    * - ``flow_hold``
 
        worst hold slack at slow and fast corners, 5% derate
      - at least 0 ns
+     - 0.18
      -
      -
      -
-     -
-     - flow
-     - not measured
+     - flow, configured
+     - met
 
 .. end generated electrical
 
@@ -357,68 +357,68 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - 7f0 (dBc)
      - 8f0 (dBc)
    * - tt, balanced
-     - 17
-     - -2.3
-     - -17.5
-     - -33.1
-     - -51.7
-     - -20.7
-   * - tt, 0.5 dB / 1.1 deg, sample 1
-     - 17
-     - -2.4
+     - 14
+     - -2.1
      - -17.7
-     - -30.6
-     - -51.5
-     - -20.8
+     - -33.9
+     - -50.8
+     - -20.4
+   * - tt, 0.5 dB / 1.1 deg, sample 1
+     - 13
+     - -2.1
+     - -18.0
+     - -30.8
+     - -48.4
+     - -20.4
    * - tt, 0.5 dB / 1.1 deg, sample 2
-     - 17
-     - -2.4
-     - -17.4
-     - -17.4
-     - -41.8
+     - 11
+     - -2.7
+     - -17.3
+     - -16.4
+     - -54.4
      - -20.3
    * - tt, 0.5 dB / 1.1 deg, sample 3
-     - 25
-     - -3.8
-     - -16.6
-     - -25.1
-     - -40.1
-     - -22.6
-   * - tt, 0.5 dB / 1.1 deg, sample 4
-     - 25
-     - -5.7
-     - -15.4
-     - -25.8
-     - -35.6
-     - -24.6
-   * - tt, 0.5 dB / 1.1 deg, sample 5
-     - 17
-     - -2.0
-     - -17.8
-     - -27.4
-     - -52.3
-     - -20.7
-   * - tt, 0.5 dB / 1.1 deg, sample 6
-     - 17
-     - -1.8
+     - 19
+     - -2.1
      - -17.9
-     - -26.5
-     - -43.0
-     - -20.5
-   * - tt, 0.5 dB / 1.1 deg, sample 7
-     - 25
-     - -7.1
-     - -14.0
-     - -22.2
-     - -37.2
-     - -26.2
-   * - tt, 0.5 dB / 1.1 deg, sample 8
+     - -29.0
+     - -42.1
+     - -20.7
+   * - tt, 0.5 dB / 1.1 deg, sample 4
      - 17
-     - -2.7
-     - -17.4
-     - -26.2
-     - -34.2
+     - -2.6
+     - -17.8
+     - -24.4
+     - -42.2
+     - -21.0
+   * - tt, 0.5 dB / 1.1 deg, sample 5
+     - 13
+     - -1.8
+     - -18.0
+     - -25.8
+     - -46.6
      - -20.4
+   * - tt, 0.5 dB / 1.1 deg, sample 6
+     - 15
+     - -1.7
+     - -18.0
+     - -25.8
+     - -41.8
+     - -20.3
+   * - tt, 0.5 dB / 1.1 deg, sample 7
+     - 17
+     - -3.1
+     - -16.9
+     - -24.8
+     - -37.6
+     - -21.1
+   * - tt, 0.5 dB / 1.1 deg, sample 8
+     - 15
+     - -2.5
+     - -17.6
+     - -25.3
+     - -34.1
+     - -20.3
 
 .. end generated balance
 
@@ -429,7 +429,7 @@ The plot below gives the harmonics at the load at the optimum code of the core b
 .. figure:: datasheet_power.png
    :width: 640
 
-   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 35e333f (2026-12-21).
+   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 6234c56 (2026-12-21).
 
 .. end generated plot_power
 
@@ -443,7 +443,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code.png
    :width: 640
 
-   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 35e333f (2026-12-21).
+   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 6234c56 (2026-12-21).
 
 .. end generated plot_code
 
@@ -452,7 +452,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code_power.png
    :width: 640
 
-   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 35e333f (2026-12-21).
+   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 6234c56 (2026-12-21).
 
 .. end generated plot_code_power
 
@@ -466,7 +466,7 @@ For the band rows the chain runs a fresh search at each input frequency, so each
 .. figure:: datasheet_band.png
    :width: 640
 
-   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 35e333f (2026-12-21).
+   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 6234c56 (2026-12-21).
 
 .. end generated plot_band
 
@@ -497,6 +497,16 @@ The design review added rows of the project's own for the device voltages, the p
      - 14
      - 15
      - 15
+     - core, schematic
+     - met
+   * - ``core_curvature``
+
+       6f0's curvature at the top of the fitted model law: twice it must move vdet by the comparator's 0.5 mV at the detector's 28.6 mV/dB, and the law's first nulls must lie 16 codes or more from the optimum
+     - 0.009 to 0.084 dB/code^2
+     - 0.0234
+     - 0.0132
+     - 0.0155
+     - 0.0337
      - core, schematic
      - met
    * - ``core_maxima``
@@ -584,8 +594,8 @@ The design review added rows of the project's own for the device voltages, the p
        smallest mean Vce of the pair, quad and output stage devices over the last window
      - at least 0.8 V
      - 0.905
-     - 0.879
-     - 0.918
+     - 0.922
+     - 0.914
      - 0.894
      - chain, schematic
      - met
@@ -593,48 +603,48 @@ The design review added rows of the project's own for the device voltages, the p
 
        largest instantaneous Vce of every npn13G2 in the signal path and the detector
      - at most 2 V
-     - 1.580
-     - 1.495
-     - 1.406
-     - 1.886
+     - 1.581
+     - 1.525
+     - 1.424
+     - 1.889
      - chain, schematic
      - met
    * - ``chain_vbc``
 
        largest base-collector forward bias of the pair, quad and output stage devices
      - at most 0.3 V
-     - **0.337**
-     - **0.621**
-     - **0.413**
-     - **0.352**
+     - **0.318**
+     - **0.529**
+     - **0.334**
+     - **0.330**
      - chain, schematic
      - missed
    * - ``chain_code``
 
        settled code off both ends of the range
      - 1 to 30 code
-     - 17
-     - **31**
-     - **31**
-     - 17
+     - 14
+     - 14
+     - 16
+     - 14
      - chain, schematic
-     - missed
+     - met
    * - ``chain_pair_current``
 
        largest mean collector current a pair unit can carry at the settled code, a quarter of the pair's dc current
      - at most 3.5 mA
      - 2.11
-     - 1.80
-     - 1.73
-     - 2.60
+     - 1.77
+     - 1.70
+     - 2.59
      - chain, schematic
      - met
    * - ``chain_pair_current_lo_off``
 
        the same with the search run before the LO arrives
      - at most 3.5 mA
-     - 2.12
-     - 1.76
+     - 2.11
+     - 1.72
      - 1.72
      - 2.59
      - chain, schematic
@@ -642,7 +652,7 @@ The design review added rows of the project's own for the device voltages, the p
    * - ``chain_pair_current_lo_off``, settled code with the LO off (``code``)
      - reported
      - 31
-     - 31
+     - 16
      - 31
      - 31
      - chain, schematic
@@ -651,20 +661,20 @@ The design review added rows of the project's own for the device voltages, the p
 
        detector level at the settled code
      - 0.15 to 0.35 V
-     - 0.206
-     - **0.140**
-     - **0.118**
-     - **0.424**
+     - 0.207
+     - 0.169
+     - **0.126**
+     - **0.426**
      - chain, schematic
      - missed
    * - ``chain_spur``
 
        output power outside the bins of n f0 (n = 0 to 10) against 6f0
      - at most -40 dBc
-     - -62.6
-     - -62.8
-     - -64.7
-     - -62.8
+     - -66.8
+     - -62.2
+     - -63.8
+     - -60.6
      - chain, schematic
      - met
 
