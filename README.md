@@ -86,7 +86,7 @@ The pair's eight signal and catch units stand in one row (side p ABBA, the clamp
 
 `model/borsix.va` is a Verilog-A model of the whole block, compiled by OpenVAF. It normalises the LO at its 50 ohm port to its own amplitude, so that the Chebyshev polynomial of order n gives the nth harmonic, and scales each harmonic at the 100 ohm load by a fitted law of bias code, input power and balun imbalance. The code reaches the laws through the DAC's map to vbias - vref. 6f0 follows cos squared of the bias offset from its optimum, because it is the square of the pair's third harmonic, and its height, optimum and first null move with input power. The other harmonics are quadratics in dB of offset and input power, and the odd ones grow with the imbalance.
 
-The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. `make sweeps` fits the model the same way at the four locked corners, without the chain run, and sweeps the compiled model over the codes, input power and balun imbalance into `doc/sweeps/`, whose page gives the figures and the run that made them. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range. The planted circuit fault `tests/faults/dac_reference_short.patch` draws the DAC's reference resistor 20 um long instead of 60 um, which multiplies every code step by about 2.4 and lifts the curvature past that row at every corner.
+The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. `make sweeps` fits the model the same way at the four locked corners, without the chain run, and sweeps the compiled model over the codes, input power and balun imbalance into `doc/sweeps/`, whose page gives the figures and the run that made them. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range. The planted circuit fault `tests/faults/dac_reference_short.patch` draws the DAC's reference resistor 20 um long instead of 60 um, which multiplies every code step by about 2.4. In the run above it lifted the curvature past that row at tt (0.146), fast_cold (0.140) and slow_cold (0.085), though not at slow_hot (0.060), and the row caught it.
 
 ## Before a release
 
