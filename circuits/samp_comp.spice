@@ -49,7 +49,7 @@ xrlb pre_b vss vss rppd w=1u l=46u
 * y_a and y_b are shorted while sel_a is high. Both holds then track the same
 * reading, so the coupling capacitors store the preamp's offset, and the short
 * opens on the edge that opens A, before A's own injection. The 200 kohm
-* resistors only set the common mode, with a time constant near 0.1 us.
+* resistors only set the common mode, with a time constant of a few tens of ns.
 xcca pre_a y_a cap_cmim w=10u l=10u
 xccb pre_b y_b cap_cmim w=10u l=10u
 xmyeq y_a sel_a y_b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
