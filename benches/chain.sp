@@ -37,16 +37,29 @@ rload rf_out_p rf_out_n 100
 .save v(xdut.xoutput.c7) v(xdut.xoutput.c8) v(xdut.xoutput.e7_1) v(xdut.xoutput.e8_1) v(xdut.xoutput.b7) v(xdut.xoutput.b8) v(xdut.xoutput.vcas)
 .save v(xdut.xquadrature.wp) v(xdut.xquadrature.wn)
 
-* Trapezoidal steps of at most 2 ps read 6f0 0.25 dB under a 0.5 ps gear run. At
-* 1.25 ps (0.06 dB) the slow_hot run stopped at a clock edge with its step cut to
-* zero, whatever the solver, gmin or Newton limit. With the LO off nothing fast
-* moves but the logic's edges.
-.param tstep_max={lo > 0.5 ? 2p : 20p}
-* 100 Mohm from every node to ground, as in the cell benches; it moves 6f0 by 0.002 dB
-.option method=trap reltol=1e-3 rshunt=1e8
+* Step. Trapezoidal steps of 2 ps read 6f0 0.25 dB under a 0.5 ps gear run, 1.25 ps
+* within 0.06 dB. The measured windows (9 to 13 ns, and from 4 ns after done, which
+* rises at 115 ns) run near 1.2 ps, and the search between them at up to 4 ps.
+* ngspice has no step ceiling that changes with time, so two 72 GHz charges in
+* quadrature, switched on 1 ns before the first window and 3 ns before the second,
+* hold the step there by their truncation error. They sit on nodes of their own and
+* touch no net of the circuit. Any XSPICE device lowers trtol to 1, which holds the
+* step near 2 ps everywhere; xtrtol 3 lets the search step grow. At xtrtol 7 the
+* 26 GHz run at slow_hot stopped at a clock edge (design notes, Chain bench). With
+* the LO off nothing fast moves but the logic's edges.
+.param tstep_max={lo > 0.5 ? 4p : 20p}
+.param step_on={lo > 0.5 ? 1 : 0}
+bstep_s step_s 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*sin(2*pi*72e9*time)
+bstep_c step_c 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*cos(2*pi*72e9*time)
+cstep_s step_s 0 1p
+cstep_c step_c 0 1p
+* 100 Mohm from every node to ground, as in the cell benches; it moves 6f0 by 0.002 dB.
+* KLU and abstol 1e-10 save Newton iterations and move 6f0 by 0.001 dB.
+.option method=trap reltol=1e-3 rshunt=1e8 klu abstol=1e-10
 .tran 1p 124n 0 {tstep_max}
 .control
 set num_threads=1
+set xtrtol=3
 run
 write chain.raw
 .endc

@@ -15,6 +15,9 @@ WINDING_OHM = 0.5
 PORT_OHM = 50.0
 ORDERS = range(1, 9)
 MAIN_ORDER = 6
+# largest median step over a measured window of the chain: trapezoidal steps of
+# 1.25 ps read 6f0 within 0.06 dB of a 0.5 ps gear run, 2 ps 0.25 dB under it
+WINDOW_STEP_MAX = 1.5e-12
 
 
 class RecordError(Exception):
@@ -203,6 +206,14 @@ def device_voltages(record, f0, start, periods):
     return min(np.mean(v) for v in vce), max(np.max(v) for v in vce_all), max(np.max(v) for v in vbc)
 
 
+def window_step(time, start, length):
+    """Median simulator step over a window."""
+    keep = (time >= start) & (time <= start + length)
+    if np.count_nonzero(keep) < 3:
+        raise RecordError(f"no steps in the window from {start * 1e9:.2f} ns")
+    return float(np.median(np.diff(time[keep])))
+
+
 def chain(folder):
     record = read_raw(Path(folder) / "chain.raw")
     time = vector(record, "time")
@@ -264,6 +275,13 @@ def chain(folder):
     # with the LO off there is no incident wave to reflect
     if abs(port) > 1e-3:
         figures["rl_in_db"] = return_loss(port, current)
+        # the deck holds the step near 1.25 ps over both windows; a coarser step
+        # reads 6f0 low (0.25 dB at 2 ps), so a record without it is refused
+        steps = [window_step(time, start, periods / f0) for start in (before, after)]
+        if max(steps) > WINDOW_STEP_MAX:
+            raise RecordError(f"median step of {max(steps) * 1e12:.2f} ps in a measured window, "
+                              f"above {WINDOW_STEP_MAX * 1e12:.2f} ps")
+        figures["window_step_ps"] = max(steps) * 1e12
     for order in ORDERS:
         if order != MAIN_ORDER:
             figures[f"h{order}_dbc"] = trimmed[order] - trimmed[MAIN_ORDER]

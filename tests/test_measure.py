@@ -85,6 +85,18 @@ def test_window_outside_the_record_fails():
         measure.harmonics(record["time"], differential(record), F0, 5e-9, 16)
 
 
+def test_window_step_reads_the_median_step():
+    # 1 ps steps with one long step in the window, as at a breakpoint
+    time = np.concatenate([np.arange(0, 2e-9, 4e-12), np.arange(2e-9, 3e-9, 1e-12), [3.05e-9]])
+    assert measure.window_step(time, 2e-9, 1e-9) == pytest.approx(1e-12, rel=1e-6)
+    assert measure.window_step(time, 0.5e-9, 1e-9) == pytest.approx(4e-12, rel=1e-6)
+
+
+def test_window_step_without_steps_fails():
+    with pytest.raises(measure.RecordError, match="no steps"):
+        measure.window_step(np.array([0.0, 1e-9, 2e-9]), 5e-9, 1e-9)
+
+
 # code sweep
 
 @pytest.mark.parametrize("levels, found", [
