@@ -16,8 +16,8 @@ PORT_OHM = 50.0
 ORDERS = range(1, 9)
 MAIN_ORDER = 6
 # largest median step over a measured window of the chain: trapezoidal steps of
-# 1.25 ps read 6f0 within 0.06 dB of a 0.5 ps gear run, 2 ps 0.25 dB under it
-WINDOW_STEP_MAX = 1.5e-12
+# 1 ps read 6f0 as a 0.5 ps gear run does, 2 ps 0.25 dB under it
+WINDOW_STEP_MAX = 1.0e-12
 
 
 class RecordError(Exception):
@@ -275,7 +275,7 @@ def chain(folder):
     # with the LO off there is no incident wave to reflect
     if abs(port) > 1e-3:
         figures["rl_in_db"] = return_loss(port, current)
-        # the deck holds the step near 1.25 ps over both windows; a coarser step
+        # the deck holds the step near 0.9 ps over both windows; a coarser step
         # reads 6f0 low (0.25 dB at 2 ps), so a record without it is refused
         steps = [window_step(time, start, periods / f0) for start in (before, after)]
         if max(steps) > WINDOW_STEP_MAX:

@@ -199,7 +199,11 @@ Bias loop
 
 **The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector (``Timestep too small``), with KLU, with abstol 1e-10 and with the default solver alike. With 100 Mohm from every node to ground (``rshunt``) the same run passed 65 ns and stopped at 95 ns instead, and neither gmin 1e-11 nor a Newton limit of 50 moved that point. KLU also stopped the slow_cold run at 95 ns. A 2 ps ceiling with the shunts ran through at slow_hot, as 2 ps had in every run of the last three clean-clone runs, so the chain keeps 2 ps, the default solver and the shunts, which move 6f0 by 0.002 dB. The cause at 1.25 ps is not traced, and the 0.25 dB that 2 ps costs stands in ``signoff/pending``.
 
-**The chain spent most of its steps where nothing was measured.** Only two windows of the chain are read, 9 to 13 ns before the search and 4 to 8 ns after ``done``, yet the whole 124 ns ran at 2 ps. ngspice has no step ceiling that changes with time, and a source with breakpoints would force first-order steps at every one of them. The deck now holds the step near 1.2 ps over the windows by the truncation error of two 1 pF capacitors driven by 72 GHz sources in quadrature, switched on 1 ns before the first window and 3 ns before the second, on nodes of their own. Between the windows the ceiling is 4 ps. In a 19 ns run at tt with the step held this way at 1.24 ps (median) over the window, 6f0 read -1.961 dBm against -1.909 from a 0.5 ps gear run (0.05 dB) and -1.841 from a 0.25 ps one. The measurement code refuses a record whose median step over a window exceeds 1.5 ps. Letting the search's step grow needs trtol above the 1 that XSPICE imposes: at ``xtrtol`` 7 (search at 4 ps) a tt run took 263 CPU seconds instead of 365, but the 26 GHz run at slow_hot stopped at 35 ns (``Timestep too small`` on a pair unit at a clock edge), with and without KLU, with gmin 1e-11, a Newton limit of 40 or gear, and a 2 ps ceiling at ``xtrtol`` 7 stopped the same run at 20 ns. ngspice cannot restart the co-simulated logic within one deck (a second ``tran`` after ``reset`` found no ports on the co-simulator), so a retry is no way out. At ``xtrtol`` 3 the search steps at 3.3 ps (median), and 16 runs passed, eight with the windows at 0.9 ps and eight at 1.2 ps: the four corners twice, 22 GHz at slow_cold, slow_hot and fast_cold, 26 GHz at slow_hot and fast_cold, and two mismatch samples. They settled the codes of the last clean-clone run's 2 ps chains, but for 15 instead of 17 at fast_cold and 22 GHz and 10 instead of 11 for mismatch sample 2, where 6f0 is flat over those codes. Where the code was the same, 6f0 read about 0.2 dB higher. That clean-clone run's chains took 361 s at tt, 454 at slow_cold, 352 at slow_hot and 518 at fast_cold, and the runs with the windows at 1.2 ps 355, 391, 313 and 448 CPU seconds, each with eight runs sharing the machine. The saving is small because the windows' fine steps cost about what the search's coarse ones save.
+**The chain spent its fine steps where nothing was measured.** Only two windows of the chain are read, 9 to 13 ns before the search and 4 to 8 ns after ``done``, yet the whole 124 ns ran at 2 ps, and that step still read 6f0 0.25 dB low. ngspice has no step ceiling that changes with time, and a source with breakpoints would force first-order steps at every one of them. The deck now holds the step near 0.9 ps over the windows by the truncation error of two 1 pF capacitors driven by 100 GHz sources in quadrature, switched on 1 ns before the first window and 3 ns before the second, on nodes of their own. Between the windows the ceiling is 4 ps. In a 19 ns run at tt with the step held this way at 0.85 ps (median) over the window, 6f0 read -1.879 dBm, between a 0.5 ps gear run (-1.909) and a 0.25 ps one (-1.841); at 1.24 ps it read -1.961. The measurement code refuses a record whose median step over a window exceeds 1 ps.
+
+Letting the search's step grow needs trtol above the 1 that XSPICE imposes. At ``xtrtol`` 7 (search at 4 ps, windows at 1.24 ps) a tt run took 263 CPU seconds instead of 365 at 2 ps, but the 26 GHz run at slow_hot stopped at 35 ns (``Timestep too small`` on a pair unit at a clock edge), with and without KLU, with gmin 1e-11, a Newton limit of 40, gear, or thresholds of 0.4 and 0.6 vddl on the logic's input bridge, and a 2 ps ceiling at ``xtrtol`` 7 stopped the same run at 20 ns. ngspice cannot restart the co-simulated logic within one deck (a second ``tran`` after ``reset`` found no ports on the co-simulator), so a retry is no way out. At ``xtrtol`` 3 the search steps at 3.3 ps (median), and 16 runs passed, eight with the windows at 0.9 ps and eight at 1.2 ps: the four corners twice, 22 GHz at slow_cold, slow_hot and fast_cold, 26 GHz at slow_hot and fast_cold, and two mismatch samples. They settled the codes of the last clean-clone run's 2 ps chains, but for 15 instead of 17 at fast_cold and 22 GHz and 10 instead of 11 for mismatch sample 2, where 6f0 is flat over those codes. Where the code was the same, 6f0 read 0.2 to 0.3 dB higher.
+
+The first clean-clone run with windows at 1.2 ps (commit f638722) then read spurs of -45 dBc at tt against -67 before. The spur energy lay one bin either side of 6f0: 6f0 stepped by 0.06 dB inside the second window, at the clock's falling edge at 120 ns, most likely because the change of step at 116 ns had left trapezoidal ringing that the first-order step at the clock's breakpoint damped. Breakpoints of the deck's own, 0.5 and 1 ns after the two switch-ons (``vbrk``), damp it before the windows: with it and the windows at 0.9 ps, 6f0 held within 0.003 dB over the second window at tt and the spurs read -70 dBc. The chain then costs about what it did at 2 ps (390 CPU seconds at tt beside seven other runs, against 361 s in the last 2 ps clean-clone run): the fine windows take what the coarse search saves, and the gain is 6f0 within 0.05 dB of the fine runs instead of 0.25 dB under them.
 
 **fast_cold costs more Newton iterations, not more per iteration.** Over the whole chain at 2 ps a step took 3.4 Newton iterations at tt, 3.1 at slow_hot, 4.1 at slow_cold and 4.8 at fast_cold, at 1.74 ms an iteration at each corner. The cold corners most likely need more iterations because the junctions' thermal voltage is 22% smaller, so the same swing of the 24 GHz output crosses more of the HBT's exponential in one step and meets its voltage limiting more often; fast_cold adds the largest swing, 6f0 there being 8 dB over tt. The CPU time of a run also depends on the load: the first 19 ns of the tt chain took 57 CPU seconds alone (under ``perf``) and 74 beside six other runs on this 8-core machine.
 
