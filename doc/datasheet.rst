@@ -128,7 +128,7 @@ Electrical characteristics
 
 .. begin generated run, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
-The figures below come from the sign-off run of commit 6234c56 (2026-12-21), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
+The figures below come from the sign-off run of commit 1421e1e (2026-12-21), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
 
 .. end generated run
 
@@ -154,7 +154,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        whole circuit with its search, 6f0 output at typical
      - at least -4 dBm
-     - -2.1
+     - -1.9
      -
      -
      -
@@ -174,27 +174,27 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output power after the search, 4 GHz 0 dBm input
      - at least -4 dBm
-     - -2.1
-     - **-5.2**
-     - **-10.6**
-     - +5.7
+     - -1.9
+     - **-4.9**
+     - **-10.3**
+     - +6.0
      - chain, schematic
      - missed
    * - ``rejection``
 
        every harmonic f0 to 8f0 other than 6f0 below 6f0, after the search
      - at least 20 dBc
-     - **17.7**
-     - **13.0**
-     - **10.4**
+     - **18.1**
+     - **13.6**
+     - **11.0**
      - **18.7**
      - chain, schematic
      - missed
    * - ``rejection``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 17.6
-     - 12.9
-     - 10.4
+     - 18.1
+     - 13.6
+     - 11.0
      - 18.7
      - chain, schematic
      - reported
@@ -202,7 +202,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        rejection with 0.5 dB / 1.1 degree balun imbalance plus mismatch, after the search
      - at least 17 dBc
-     - **16.4** to 18.0 (8 samples)
+     - **16.8** to 18.4 (8 samples)
      -
      -
      -
@@ -210,7 +210,7 @@ The source column names the bench and the label that signoff gives the figure. s
      - missed
    * - ``rejection_imbalance``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 17.0 to 18.1 (8 samples)
+     - 17.6 to 18.5 (8 samples)
      -
      -
      -
@@ -220,10 +220,10 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output at 22 and 26 GHz after a fresh search
      - at least -7 dBm
-     - +1.8 at 22 GHz, -6.9 at 26 GHz
-     - -0.4 at 22 GHz, **-10.9** at 26 GHz
-     - -5.4 at 22 GHz, **-17.7** at 26 GHz
-     - +7.5 at 22 GHz, +1.5 at 26 GHz
+     - +2.0 at 22 GHz, -6.6 at 26 GHz
+     - -0.1 at 22 GHz, **-10.5** at 26 GHz
+     - -5.2 at 22 GHz, **-17.3** at 26 GHz
+     - +7.4 at 22 GHz, +1.7 at 26 GHz
      - chain, schematic
      - missed
    * - ``return_loss``
@@ -240,7 +240,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        DC power from both supplies, taken from a transient after the search
      - at most 95 mW
-     - 84.9
+     - 85.0
      -
      -
      -
@@ -250,17 +250,17 @@ The source column names the bench and the label that signoff gives the figure. s
 
        Verilog-A model against the transistors on 6f0 output power
      - at most 1.5 dB
-     - 0.1
-     - 0.1
-     - 0.0
-     - 0.0
+     - 0.3
+     - 0.4
+     - 0.3
+     - 0.3
      - model, schematic
      - met
    * - ``pout6_stretch``
 
        stretch: 6f0 output at typical
      - at least 0 dBm
-     - **-2.1**
+     - **-1.9**
      -
      -
      -
@@ -270,7 +270,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stretch: rejection at typical
      - at least 30 dBc
-     - **17.7**
+     - **18.1**
      -
      -
      -
@@ -358,67 +358,67 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - 8f0 (dBc)
    * - tt, balanced
      - 14
-     - -2.1
-     - -17.7
-     - -33.9
-     - -50.8
+     - -1.9
+     - -18.1
+     - -34.7
+     - -49.6
      - -20.4
    * - tt, 0.5 dB / 1.1 deg, sample 1
      - 13
-     - -2.1
-     - -18.0
-     - -30.8
-     - -48.4
-     - -20.4
-   * - tt, 0.5 dB / 1.1 deg, sample 2
-     - 11
-     - -2.7
-     - -17.3
-     - -16.4
-     - -54.4
+     - -1.8
+     - -18.3
+     - -31.4
+     - -48.5
      - -20.3
+   * - tt, 0.5 dB / 1.1 deg, sample 2
+     - 10
+     - -2.6
+     - -17.6
+     - -16.8
+     - -70.4
+     - -20.4
    * - tt, 0.5 dB / 1.1 deg, sample 3
-     - 19
-     - -2.1
-     - -17.9
-     - -29.0
-     - -42.1
-     - -20.7
+     - 20
+     - -2.0
+     - -18.2
+     - -29.5
+     - -41.5
+     - -20.8
    * - tt, 0.5 dB / 1.1 deg, sample 4
      - 17
-     - -2.6
-     - -17.8
-     - -24.4
+     - -2.3
+     - -18.2
+     - -25.2
      - -42.2
-     - -21.0
+     - -20.9
    * - tt, 0.5 dB / 1.1 deg, sample 5
      - 13
-     - -1.8
-     - -18.0
-     - -25.8
-     - -46.6
-     - -20.4
+     - -1.5
+     - -18.3
+     - -26.4
+     - -46.1
+     - -20.3
    * - tt, 0.5 dB / 1.1 deg, sample 6
      - 15
-     - -1.7
-     - -18.0
-     - -25.8
-     - -41.8
+     - -1.4
+     - -18.4
+     - -26.7
+     - -42.5
      - -20.3
    * - tt, 0.5 dB / 1.1 deg, sample 7
      - 17
-     - -3.1
-     - -16.9
-     - -24.8
-     - -37.6
-     - -21.1
+     - -2.8
+     - -17.3
+     - -25.6
+     - -37.0
+     - -21.0
    * - tt, 0.5 dB / 1.1 deg, sample 8
      - 15
-     - -2.5
-     - -17.6
-     - -25.3
-     - -34.1
-     - -20.3
+     - -2.3
+     - -18.0
+     - -26.2
+     - -33.9
+     - -20.2
 
 .. end generated balance
 
@@ -429,21 +429,21 @@ The plot below gives the harmonics at the load at the optimum code of the core b
 .. figure:: datasheet_power.png
    :width: 640
 
-   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 6234c56 (2026-12-21).
+   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 1421e1e (2026-12-21).
 
 .. end generated plot_power
 
 Bias code
 ---------
 
-The core bench runs the RF path from the balun to the load with the bias DAC and the detector but no comparator or logic, and steps through all 32 codes in one transient, 4 ns a code. It reads 6f0 at the load over the last half of each code's slot. The search can only land near the optimum if 6f0 has one maximum inside the code range at every corner and input power. Where the chain's search settles away from the sweep's optimum, the rows ``chain_code`` and ``chain_vdet`` below show whether the detector's level left its window.
+The core bench runs the RF path from the balun to the load with the bias DAC and the detector but no comparator or logic, and steps through all 32 codes in one transient, 3 ns a code. It reads 6f0 at the load over the last half of each code's slot. The search can only land near the optimum if 6f0 has one maximum inside the code range at every corner and input power. Where the chain's search settles away from the sweep's optimum, the rows ``chain_code`` and ``chain_vdet`` below show whether the detector's level left its window.
 
 .. begin generated plot_code, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
 .. figure:: datasheet_code.png
    :width: 640
 
-   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 6234c56 (2026-12-21).
+   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 1421e1e (2026-12-21).
 
 .. end generated plot_code
 
@@ -452,7 +452,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code_power.png
    :width: 640
 
-   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 6234c56 (2026-12-21).
+   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 1421e1e (2026-12-21).
 
 .. end generated plot_code_power
 
@@ -466,7 +466,7 @@ For the band rows the chain runs a fresh search at each input frequency, so each
 .. figure:: datasheet_band.png
    :width: 640
 
-   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 6234c56 (2026-12-21).
+   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 1421e1e (2026-12-21).
 
 .. end generated plot_band
 
@@ -495,7 +495,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 3 to 28 code
      - 15
      - 14
-     - 15
+     - 16
      - 15
      - core, schematic
      - met
@@ -503,10 +503,10 @@ The design review added rows of the project's own for the device voltages, the p
 
        6f0's curvature at the top of the fitted model law: twice it must move vdet by the comparator's 0.5 mV at the detector's 28.6 mV/dB, and the law's first nulls must lie 16 codes or more from the optimum
      - 0.009 to 0.084 dB/code^2
-     - 0.0234
+     - 0.0235
      - 0.0132
-     - 0.0155
-     - 0.0337
+     - 0.0154
+     - 0.0341
      - core, schematic
      - met
    * - ``core_maxima``
@@ -565,7 +565,7 @@ The design review added rows of the project's own for the device voltages, the p
      - at most -21 dBc
      - **-14.9**
      - **-13.1**
-     - **-14.0**
+     - **-14.1**
      - **-14.6**
      - core, schematic
      - missed
@@ -573,17 +573,17 @@ The design review added rows of the project's own for the device voltages, the p
 
        quad switching against a quarter period after the tail current, at f0, at the optimum code
      - at most 3 deg
-     - 0.36
-     - 1.75
-     - 0.28
-     - 0.63
+     - 0.35
+     - 1.74
+     - 0.25
+     - 0.62
      - core, schematic
      - met
    * - ``quad_quarter_power``
 
        quarter-period error at -6 and +6 dBm input
      - at most 3 deg
-     - **3.97** at -6 dBm in, 2.94 at +6 dBm in
+     - **3.98** at -6 dBm in, 2.93 at +6 dBm in
      -
      -
      -
@@ -594,8 +594,8 @@ The design review added rows of the project's own for the device voltages, the p
        smallest mean Vce of the pair, quad and output stage devices over the last window
      - at least 0.8 V
      - 0.905
-     - 0.922
-     - 0.914
+     - 0.923
+     - 0.915
      - 0.894
      - chain, schematic
      - met
@@ -603,10 +603,10 @@ The design review added rows of the project's own for the device voltages, the p
 
        largest instantaneous Vce of every npn13G2 in the signal path and the detector
      - at most 2 V
-     - 1.581
-     - 1.525
+     - 1.587
+     - 1.526
      - 1.424
-     - 1.889
+     - 1.908
      - chain, schematic
      - met
    * - ``chain_vbc``
@@ -661,20 +661,20 @@ The design review added rows of the project's own for the device voltages, the p
 
        detector level at the settled code
      - 0.15 to 0.35 V
-     - 0.207
-     - 0.169
-     - **0.126**
-     - **0.426**
+     - 0.212
+     - 0.172
+     - **0.127**
+     - **0.438**
      - chain, schematic
      - missed
    * - ``chain_spur``
 
        output power outside the bins of n f0 (n = 0 to 10) against 6f0
      - at most -40 dBc
-     - -66.8
-     - -62.2
-     - -63.8
-     - -60.6
+     - -68.8
+     - -68.3
+     - -68.5
+     - -68.2
      - chain, schematic
      - met
 

@@ -201,11 +201,11 @@ Bias loop
 
 **The chain spent its fine steps where nothing was measured.** Only two windows of the chain are read, 9 to 13 ns before the search and 4 to 8 ns after ``done``, yet the whole 124 ns ran at 2 ps, and that step still read 6f0 0.25 dB low. ngspice has no step ceiling that changes with time, and a source with breakpoints would force first-order steps at every one of them. The deck now holds the step near 0.9 ps over the windows by the truncation error of two 1 pF capacitors driven by 100 GHz sources in quadrature, switched on 1 ns before the first window and 3 ns before the second, on nodes of their own. Between the windows the ceiling is 4 ps. In a 19 ns run at tt with the step held this way at 0.85 ps (median) over the window, 6f0 read -1.879 dBm, between a 0.5 ps gear run (-1.909) and a 0.25 ps one (-1.841); at 1.24 ps it read -1.961. The measurement code refuses a record whose median step over a window exceeds 1 ps.
 
-Letting the search's step grow needs trtol above the 1 that XSPICE imposes. At ``xtrtol`` 7 (search at 4 ps, windows at 1.24 ps) a tt run took 263 CPU seconds instead of 365 at 2 ps, but the 26 GHz run at slow_hot stopped at 35 ns (``Timestep too small`` on a pair unit at a clock edge), with and without KLU, with gmin 1e-11, a Newton limit of 40, gear, or thresholds of 0.4 and 0.6 vddl on the logic's input bridge, and a 2 ps ceiling at ``xtrtol`` 7 stopped the same run at 20 ns. ngspice cannot restart the co-simulated logic within one deck (a second ``tran`` after ``reset`` found no ports on the co-simulator), so a retry is no way out. At ``xtrtol`` 3 the search steps at 3.3 ps (median), and 16 runs passed, eight with the windows at 0.9 ps and eight at 1.2 ps: the four corners twice, 22 GHz at slow_cold, slow_hot and fast_cold, 26 GHz at slow_hot and fast_cold, and two mismatch samples. They settled the codes of the last clean-clone run's 2 ps chains, but for 15 instead of 17 at fast_cold and 22 GHz and 10 instead of 11 for mismatch sample 2, where 6f0 is flat over those codes. Where the code was the same, 6f0 read 0.2 to 0.3 dB higher.
+Letting the search's step grow needs trtol above the 1 that XSPICE imposes. At ``xtrtol`` 7 (search at 4 ps, windows at 1.24 ps) a tt run took 263 CPU seconds instead of 365 at 2 ps, but the 26 GHz run at slow_hot stopped at 35 ns (``Timestep too small`` on a pair unit at a clock edge), with and without KLU, with gmin 1e-11, a Newton limit of 40, gear, or thresholds of 0.4 and 0.6 vddl on the logic's input bridge, and a 2 ps ceiling at ``xtrtol`` 7 stopped the same run at 20 ns. ngspice cannot restart the co-simulated logic within one deck (a second ``tran`` after ``reset`` found no ports on the co-simulator), so a retry is no way out. At ``xtrtol`` 3 the search steps at 3.3 ps (median), and 16 runs passed, eight with the windows at 0.9 ps and eight at 1.2 ps: the four corners twice, 22 GHz at slow_cold, slow_hot and fast_cold, 26 GHz at slow_hot and fast_cold, and two mismatch samples. They settled the codes of the last clean-clone run's 2 ps chains, but for 15 instead of 17 at fast_cold and 22 GHz and 10 instead of 11 for mismatch sample 2, where 6f0 is flat over those codes. Where the code was the same, 6f0 read 0.2 to 0.3 dB higher. In the clean-clone run of commit f638722 the same settings settled at 13 instead of 14 at slow_cold, one code from the model's optimum, so at slow_cold the last comparisons are as close as the difference that two patterns of steps make.
 
-The first clean-clone run with windows at 1.2 ps (commit f638722) then read spurs of -45 dBc at tt against -67 before. The spur energy lay one bin either side of 6f0: 6f0 stepped by 0.06 dB inside the second window, at the clock's falling edge at 120 ns, most likely because the change of step at 116 ns had left trapezoidal ringing that the first-order step at the clock's breakpoint damped. Breakpoints of the deck's own, 0.5 and 1 ns after the two switch-ons (``vbrk``), damp it before the windows: with it and the windows at 0.9 ps, 6f0 held within 0.003 dB over the second window at tt and the spurs read -70 dBc. The chain then costs about what it did at 2 ps (390 CPU seconds at tt beside seven other runs, against 361 s in the last 2 ps clean-clone run): the fine windows take what the coarse search saves, and the gain is 6f0 within 0.05 dB of the fine runs instead of 0.25 dB under them.
+The first clean-clone run with windows at 1.2 ps (commit f638722) then read spurs of -45 dBc at tt against -67 before. The spur energy lay one bin either side of 6f0: 6f0 stepped by 0.06 dB inside the second window, at the clock's falling edge at 120 ns, most likely because the change of step at 116 ns had left trapezoidal ringing that the first-order step at the clock's breakpoint damped. Breakpoints of the deck's own, 0.5 and 1 ns after the two switch-ons (``vbrk``), damp it before the windows: with it and the windows at 0.9 ps, 6f0 held within 0.003 dB over the second window at tt and the spurs read -70 dBc. The chain then costs about what it did at 2 ps: the model bench's own chain runs took 370, 424, 332 and 512 CPU seconds at tt, slow_cold, slow_hot and fast_cold in the clean-clone run of commit 1421e1e, against 374, 449, 358 and 515 in that of commit 6234c56 and 361, 510, 358 and 534 in that of commit 2e77e19, on the same circuits. The fine windows take what the coarse search saves, and the gain is 6f0 within 0.05 dB of the fine runs instead of 0.25 dB under them, with the spurs at -68 dBc at every corner.
 
-**fast_cold costs more Newton iterations, not more per iteration.** Over the whole chain at 2 ps a step took 3.4 Newton iterations at tt, 3.1 at slow_hot, 4.1 at slow_cold and 4.8 at fast_cold, at 1.74 ms an iteration at each corner. The cold corners most likely need more iterations because the junctions' thermal voltage is 22% smaller, so the same swing of the 24 GHz output crosses more of the HBT's exponential in one step and meets its voltage limiting more often; fast_cold adds the largest swing, 6f0 there being 8 dB over tt. The CPU time of a run also depends on the load: the first 19 ns of the tt chain took 57 CPU seconds alone (under ``perf``) and 74 beside six other runs on this 8-core machine.
+**fast_cold costs more Newton iterations, not more per iteration.** Over the whole chain at 2 ps (KLU, abstol 1e-10, ``xtrtol`` 7, eight runs sharing the machine) a step took 3.4 Newton iterations at tt, 3.1 at slow_hot, 4.1 at slow_cold and 4.8 at fast_cold, at 1.74 to 1.77 ms an iteration at every corner. The cold corners most likely need more iterations because the junctions' thermal voltage is 22% smaller, so the same swing of the 24 GHz output crosses more of the HBT's exponential in one step and meets its voltage limiting more often; fast_cold adds the largest swing, 6f0 there being 8 dB over tt. The CPU time of a run also depends on the load: the first 19 ns of the tt chain took 57 CPU seconds alone (under ``perf``) and 74 beside six other runs on this 8-core machine.
 
 Layout
 ------

@@ -13,58 +13,60 @@ The pair, the quad and the output stage are drawn (`layout/core.py`), and every 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-21 on commit 6234c56, with an empty HOME, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Model figures come from the `model` bench of the same run. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
+The figures below come from the clean-clone `.ci/run` of 2026-12-21 on commit 1421e1e, with an empty HOME, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Model figures come from the `model` bench of the same run. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 6f0 output after the search (dBm) | at least -4 | -2.1 | **-5.2** | **-10.6** | +5.7 |
-| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | +1.8 / -6.9 | -0.4 / **-10.9** | -5.4 / **-17.7** | +7.5 / +1.5 |
-| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | **17.7** | **13.0** | **10.4** | **18.7** |
-| worst harmonic before the search, code 16 (dBc) | reported | 17.6 | 12.9 | 10.4 | 18.7 |
-| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **16.4 to 18.0** |  |  |  |
+| 6f0 output after the search (dBm) | at least -4 | -1.9 | **-4.9** | **-10.3** | +6.0 |
+| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | +2.0 / -6.6 | -0.1 / **-10.5** | -5.2 / **-17.3** | +7.4 / +1.7 |
+| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | **18.1** | **13.6** | **11.0** | **18.7** |
+| worst harmonic before the search, code 16 (dBc) | reported | 18.1 | 13.6 | 11.0 | 18.7 |
+| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **16.8 to 18.4** |  |  |  |
 | input return loss at 4 GHz (dB) | at least 10 | 14.2 |  |  |  |
-| DC power, both supplies (mW) | at most 95 (tt) | 84.9 | 66.4 | 62.4 | 117.2 |
+| DC power, both supplies (mW) | at most 95 (tt) | 85.0 | 66.4 | 62.5 | 117.5 |
 | settled code, and the model's optimum | within one code | 14, 14 | 14, 14 | 16, 15 | 14, 15 |
-| model 6f0 against the transistors at the settled code (dB) | at most 1.5 | 0.05 | 0.07 | 0.03 | 0.03 |
+| model 6f0 against the transistors at the settled code (dB) | at most 1.5 | 0.33 | 0.35 | 0.33 | 0.31 |
 | settled code, LO off during the search |  | 31 | 16 | 31 | 31 |
 | largest mean current a pair unit can carry, LO on / off (mA) | at most 3.5 | 2.11 / 2.11 | 1.77 / 1.72 | 1.70 / 1.72 | 2.59 / 2.59 |
-| detector level at the settled code (V) | 0.15 to 0.35 | 0.207 | 0.169 | **0.126** | **0.426** |
-| output outside the n f0 bins (dBc) | at most -40 | -66.8 | -62.2 | -63.8 | -60.6 |
+| detector level at the settled code (V) | 0.15 to 0.35 | 0.212 | 0.172 | **0.127** | **0.438** |
+| output outside the n f0 bins (dBc) | at most -40 | -68.8 | -68.3 | -68.5 | -68.2 |
 | largest forward Vbc, pair, quad and output stage (V) | at most 0.3 | **0.32** | **0.53** | **0.33** | **0.33** |
 
 | core sweep, no loop | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| optimum code, 0 dBm | 3 to 28 | 15 | 14 | 15 | 15 |
+| optimum code, 0 dBm | 3 to 28 | 15 | 14 | 16 | 15 |
 | maxima over codes 0 to 31, 0 dBm | one | 1 | 1 | 1 | 1 |
-| curvature of the fitted law at its top (dB/code^2) | 0.009 to 0.084 | 0.023 | 0.013 | 0.015 | 0.034 |
+| curvature of the fitted law at its top (dB/code^2) | 0.009 to 0.084 | 0.024 | 0.013 | 0.015 | 0.034 |
 | optimum code / maxima at -6 and +6 dBm | 3 to 28 / one | 13 / **2** and 15 / 1 |  |  |  |
-| quarter-period error at the optimum (degrees) | at most 3 | 0.36 | 1.75 | 0.28 | 0.63 |
+| quarter-period error at the optimum (degrees) | at most 3 | 0.35 | 1.74 | 0.25 | 0.62 |
 
 The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. The same bench also searches the fitted model's 6f0 law at each corner at -6, 0 and +6 dBm (the laws of the `make sweeps` run that `doc/sweeps/README.rst` names), read through the detector's 28.6 mV/dB with a comparator offset of +0.5 or -0.5 mV. Of these 24 cases, 20 land within one code of the law's best code. The other four are at +6 dBm, where the law is so flat (0.004 to 0.007 dB/code^2) that neighbouring codes read within 0.5 mV of each other. In those cases the search stops two codes off, at a cost of 0.01 to 0.02 dB of 6f0. The bench lists them apart as `model_case_misses` and does not count them as failures. The stock OpenROAD flow takes the search logic from `rtl/search.sv` through synthesis (`read_slang`), floorplan, placement, clock tree and routing at the slow and fast corners with a 5% derate: no routing violation, 6.39 ns of setup slack and 0.18 ns of hold slack (`flow` bench, same run).
 
-At typical the chain meets the specification's 6f0 row (-2.1 dBm against -4 dBm), the return loss and the DC power. The search settles within one code of the model's optimum at every corner, and the model's 6f0 stays within 0.08 dB of the transistors. Everything else in bold is open. The comparator now settles its preamplifier within a cycle, so the search no longer runs to code 31 at the slow corners, and 6f0 there rose from -9.2 to -5.2 dBm (slow_cold) and from -14.7 to -10.6 dBm (slow_hot) against the previous run. The spread of 6f0 over the corners is still 16 dB. A fixed-code split of the slow_hot loss puts about 2 dB on the pair's current, 2.9 dB on the quad's conversion, 1.1 dB on the interstage and 2.4 dB on the output stage, and the HBT corner alone accounts for 3.7 dB of it (see the design notes). 4f0 limits the rejection at every corner but fast_cold. The largest mean current a pair unit can carry stays at 1.7 to 2.6 mA with the LO on or off, against 3.5 mA. At -6 dBm the extracted core shows a second maximum. The stretch rows stand at -2.1 dBm against 0 dBm and 17.7 dBc against 30 dBc at tt (both missed).
+At typical the chain meets the specification's 6f0 row (-1.9 dBm against -4 dBm), the return loss and the DC power. The search settles within one code of the model's optimum at every corner. The model's 6f0 stays within 0.35 dB of the transistors: it is fitted from core runs at 2 ps steps, which read 6f0 about 0.25 dB under the chain, whose measured windows now run at 0.9 ps (design notes, Chain bench). Against the previous clean-clone run (commit 6234c56), whose chain ran at 2 ps throughout, 6f0 reads 0.2 to 0.3 dB higher at every corner on the same circuits, mismatch sample 7 now meets the imbalance row, and the spurs read -68 dBc instead of -61 to -67. Everything else in bold is open. The spread of 6f0 over the corners is still 16 dB. A fixed-code split of the slow_hot loss puts about 2 dB on the pair's current, 2.9 dB on the quad's conversion, 1.1 dB on the interstage and 2.4 dB on the output stage, and the HBT corner alone accounts for 3.7 dB of it (see the design notes). 4f0 limits the rejection at every corner but fast_cold. The largest mean current a pair unit can carry stays at 1.7 to 2.6 mA with the LO on or off, against 3.5 mA. At -6 dBm the extracted core shows a second maximum. The stretch rows stand at -1.9 dBm against 0 dBm and 18.1 dBc against 30 dBc at tt (both missed).
 
 The bias DAC's steps stay within 1.05 of each other, the bias settles to 0.04 to 0.09 code 10 ns after an 8-code jump, the comparator's offset stays at 0.05 to 1.40 mV over its 8 mismatch samples against 1.5 mV, the balun's imbalance tracks its parameters within 0.03 dB and 0.2 degree on the real pair, and the detector's and comparator's window rows hold at every corner. `doc/crossings.rst` records the blocks' shortest benches at the crossing corners (run on commit 9d165ce).
 
 ## Simulation cost
 
-The whole clean-clone run above took 257 CPU minutes of user time and 2.7 of system time (`/usr/bin/time` around `make test`) and 41 minutes of wall time on 8 cores, against the budget of 180 CPU minutes, so it is 80 minutes over. On a 2-core machine it would need about 130 minutes, over CI's 120. The model bench printed the CPU time of its own chain runs: 6.2 minutes at tt, 7.5 at slow_cold, 6.0 at slow_hot and 8.6 at fast_cold, against 4. The table gives each bench's run time, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores, so these times are somewhat above the CPU time.
+The whole clean-clone run above took 236.5 CPU minutes of user time and 2.6 of system time (`/usr/bin/time` around `make test`) and 38 minutes of wall time on 8 cores, against the budget of 180 CPU minutes, so it is 59 minutes over. On a 2-core machine it would need about 120 minutes, at CI's limit. The model bench printed the CPU time of its own chain runs: 6.2 minutes at tt, 7.1 at slow_cold, 5.5 at slow_hot and 8.5 at fast_cold, against 4. The table gives each bench's run time, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores, so these times are somewhat above the CPU time.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| chain | 24 | 580 | 8529 |
-| model (DAC map, RF core, model sweep and a chain run per corner) | 16 | 517 | 2352 |
-| core | 6 | 397 | 1877 |
-| core, planted DAC fault | 4 | 306 | 1074 |
-| comparator | 12 | 67 | 762 |
-| bias_step | 4 | 91 | 312 |
-| balun | 16 | 14 | 169 |
-| cascode | 4 | 41 | 143 |
+| chain | 24 | 545 | 7960 |
+| model (DAC map, RF core, model sweep and a chain run per corner) | 16 | 522 | 2317 |
+| core | 6 | 303 | 1432 |
+| core, planted DAC fault | 4 | 277 | 927 |
+| comparator | 12 | 77 | 746 |
+| bias_step | 4 | 92 | 329 |
+| balun | 16 | 14 | 198 |
+| cascode | 4 | 41 | 142 |
 | peak | 4 | 10 | 35 |
-| dac (and its planted fault) | 8 | 5 | 20 |
-| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 12 | 66 |
+| dac (and its planted fault) | 8 | 4 | 18 |
+| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 15 | 78 |
 
-The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain costs 24 of its own runs plus one in each of the four model runs. The LO-off runs now take about half a minute each, because with no LO they run with a 20 ps step ceiling, and the reset and the settling after `done` are 16 ns shorter than before. Each chain run still evaluates about 73 PSP MOS devices (comparator 30, kit cells 22, DAC 11, pair sources 8, detector 2) and about 55 self-heated npn13G2 units of the extracted core at every Newton iteration, over about 62,000 steps of 2 ps at about 3.5 iterations each. A profile puts 45% of the time in the PSP model. Finer steps, which the plan asks for to hold 6f0 within 0.1 dB, would cost a third more, and they stopped the slow_hot run at a clock edge (design notes, Chain bench). This stands in `signoff/pending` as `ci_cpu_budget` and `chain_step`.
+The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. Against the clean-clone run of commit 6234c56 (257 CPU minutes) two things changed. The core's code sweep holds each code for 3 ns instead of 4, a quarter less simulated time, with its figures within 0.05 dB and one code on slow_hot's flat top. The chain now holds its step near 0.9 ps over the two windows it measures and lets it grow to 4 ps over the search between them, which brings its 6f0 within 0.05 dB of the fine runs instead of 0.25 dB under them at about the same cost. A larger search step saves about a quarter of a chain run, but it stopped the 26 GHz run at slow_hot at a clock edge (design notes, Chain bench).
+
+The chain costs two thirds of the run: 24 runs of its own and one in each of the four model runs, of which 20 and the four run the LO through the whole search. The rows ask for all of them (four corners, two band points at each, eight mismatch samples, and the model bench's own search), and the search takes 100 ns at the specification's 100 MHz. Each of those runs evaluates about 73 PSP MOS devices (comparator 30, kit cells 22, DAC 11, pair sources 8, detector 2) and about 55 self-heated npn13G2 units of the extracted core at every Newton iteration, about 200,000 iterations at tt, and a profile puts 45% of the time in the PSP model. At 2 ps steps the cold corners took 4.1 (slow_cold) and 4.8 (fast_cold) Newton iterations a step against 3.4 at tt, at the same cost an iteration, and fast_cold's chain costs about 40% more than tt's. The LO-off runs take about half a minute each. A run's CPU time also grows with the load: the first 19 ns of the tt chain took 57 CPU seconds alone (under `perf`) and 74 beside six other runs. This stands in `signoff/pending` as `ci_cpu_budget` with its attempts.
 
 ## Drawn core
 
@@ -98,7 +100,7 @@ A release waits for every item in `signoff/pending`. In order of weight:
 - The pair's forward Vbc at slow_cold, and the detector level outside its window at the slow corners and at fast_cold.
 - Two maxima and the quarter-period error at -6 dBm input.
 - A code step that holds over the corners, so that the search keeps its margin at slow_hot (design notes, Bias loop).
-- The chain's integration step (0.25 dB of 6f0 against 0.1 dB) and the CI cost.
+- The CI cost (236.5 CPU minutes against 180), and the 2 ps step of the core and model benches (0.25 dB of 6f0 against 0.1 dB).
 - The layout of the bias DAC, the detector, the comparator and the logic, the 2x2 channel floorplan and an electromagnetic model of the balun.
 
 ## Commands
