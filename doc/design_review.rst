@@ -130,7 +130,7 @@ The first cut was read as a whole, and the pair was characterised alone on the k
    * - 21
      - The named CPU levers did not close the budget.
      - medium
-     - MOS count cut as in finding 12; the extraction's finger count cut.
+     - MOS count cut as in finding 12; the extraction's finger count cut; the core sweep at 3 ns a code; the chain's search at up to 4 ps between measured windows held near 0.9 ps. The run is still over its budget (listed with its attempts).
      - CPU time in the README.
    * - 22
      - Bare current sources saturated every cycle and spiked the current.
