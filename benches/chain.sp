@@ -49,9 +49,8 @@ rload rf_out_p rf_out_n 100
 * of step leaves. Without them 6f0 moved by 0.02 to 0.06 dB at the clock edge inside
 * the second window, which read as spurs of -53 to -45 dBc. Any XSPICE device lowers
 * trtol to 1, which holds the step near 2 ps everywhere; xtrtol 3 lets the search
-* step grow. At xtrtol 7 the 26 GHz run
-* at slow_hot stopped at a clock edge (design notes, Chain bench). With the LO off
-* nothing fast moves but the logic's edges.
+* step grow. At xtrtol 7 the 26 GHz run at slow_hot stopped at a clock edge (design
+* notes, Chain bench). With the LO off nothing fast moves but the logic's edges.
 .param tstep_max={lo > 0.5 ? 4p : 20p}
 .param step_on={lo > 0.5 ? 1 : 0}
 bstep_s step_s 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*sin(2*pi*100e9*time)

@@ -9,9 +9,10 @@ Borsix core: code sweep of the bias with no loop, pair to load, 4 GHz
 .param lo_open_peak={0.6325*10**(pin/20)}
 * one code every slot, from code 0 after a settling lead
 * A one-code step settles in the first half of a 3 ns slot, and the last half is
-* measured. Against 4 ns slots the maxima and harmonics moved by under 0.05 dB, the
-* fitted optimum by about 0.1 code and the quarter-period error by under 0.05 degree
-* (slow_hot's flat top went from code 15 to 16), and the run is a quarter shorter.
+* measured. Against 4 ns slots the optimum's 6f0 and the harmonics moved by under
+* 0.05 dB, the count of maxima not at all, the fitted optimum by about 0.1 code and
+* the quarter-period error by under 0.05 degree (slow_hot's flat top went from code
+* 15 to 16), and the run is a quarter shorter.
 .param tlead=6n tslot=3n
 
 vvdd vdd 0 {vdd}

@@ -37,7 +37,7 @@ WINDOW_PERIODS = 8
 IMBALANCE = (0.5, 1.1)
 SWEEP_TIME = 1.5e-9
 # Trapezoidal steps of 2 ps read 6f0 about 0.25 dB under the chain's windows, whose
-# step is held near 1.2 ps. Each slot's window is half of it, so a finer step there
+# step is held near 0.9 ps. Each slot's window is half of it, so a finer step there
 # saves little against a finer step throughout, and the model's limit is 1.5 dB.
 STEP_MAX = "2p"
 SWEEP_PERIODS = 4

@@ -86,7 +86,7 @@ def test_window_outside_the_record_fails():
 
 
 def test_window_step_reads_the_median_step():
-    # 1 ps steps with one long step in the window, as at a breakpoint
+    # 4 ps steps, then 1 ps steps over the window, then one long step after it
     time = np.concatenate([np.arange(0, 2e-9, 4e-12), np.arange(2e-9, 3e-9, 1e-12), [3.05e-9]])
     assert measure.window_step(time, 2e-9, 1e-9) == pytest.approx(1e-12, rel=1e-6)
     assert measure.window_step(time, 0.5e-9, 1e-9) == pytest.approx(4e-12, rel=1e-6)
