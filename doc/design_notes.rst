@@ -201,6 +201,8 @@ Bias loop
 
 **The chain spent its fine steps where nothing was measured.** Only two windows of the chain are read, 9 to 13 ns before the search and 4 to 8 ns after ``done``, yet the whole 124 ns ran at 2 ps, and that step still read 6f0 0.25 dB low. ngspice has no step ceiling that changes with time, and a source with breakpoints would force first-order steps at every one of them. The deck now holds the step near 0.9 ps over the windows by the truncation error of two 1 pF capacitors driven by 100 GHz sources in quadrature, switched on 1 ns before the first window and 3 ns before the second, on nodes of their own. Between the windows the ceiling is 4 ps. In a 19 ns run at tt with the step held this way at 0.85 ps (median) over the window, 6f0 read -1.879 dBm, between a 0.5 ps gear run (-1.909) and a 0.25 ps one (-1.841); at 1.24 ps it read -1.961. The measurement code refuses a record whose median step over a window exceeds 1 ps.
 
+The first runs of it left the windows at 4 ps, as their step medians showed: with a conditional written inside braces on the behavioural source (``v={lo > 0.5 ? 1 : 0}*...``) the whole expression read 1 at every time in a small test deck, whatever followed it. The switch is now a ``.param`` times unit steps of ``time``.
+
 Letting the search's step grow needs trtol above the 1 that XSPICE imposes. At ``xtrtol`` 7 (search at 4 ps, windows at 1.24 ps) a tt run took 263 CPU seconds instead of 365 at 2 ps, but the 26 GHz run at slow_hot stopped at 35 ns (``Timestep too small`` on a pair unit at a clock edge), with and without KLU, with gmin 1e-11, a Newton limit of 40, gear, or thresholds of 0.4 and 0.6 vddl on the logic's input bridge, and a 2 ps ceiling at ``xtrtol`` 7 stopped the same run at 20 ns. With the step pinned at 4 ps, vntol 1e-5, reltol 1e-4 and no node shunts all reached 35 ns on the same 8817 steps and stopped there, and xmu 0.45 stopped at 14 ns, while ``xtrtol`` 4 or 5, or a 3.5 ps ceiling, passed 40 ns. The stop depends on where the steps fall against the clock's breakpoint rather than on a tolerance, and its cause is not traced. ngspice cannot restart the co-simulated logic within one deck (a second ``tran`` after ``reset`` found no ports on the co-simulator), so a retry is no way out. At ``xtrtol`` 3 the search steps at 3.3 ps (median), and 16 runs passed, eight with the windows at 0.9 ps and eight at 1.2 ps: the four corners twice, 22 GHz at slow_cold, slow_hot and fast_cold, 26 GHz at slow_hot and fast_cold, and two mismatch samples. They settled the codes of the last clean-clone run's 2 ps chains, but for 15 instead of 17 at fast_cold and 22 GHz and 10 instead of 11 for mismatch sample 2, where 6f0 is flat over those codes. Where the code was the same, 6f0 read 0.2 to 0.3 dB higher. In the clean-clone run of commit f638722 the same settings settled at 13 instead of 14 at slow_cold, one code from the model's optimum, so at slow_cold the last comparisons are as close as the difference that two patterns of steps make.
 
 The first clean-clone run with windows at 1.2 ps (commit f638722) then read spurs of -45 dBc at tt against -67 before. The spur energy lay one bin either side of 6f0: 6f0 stepped by 0.06 dB inside the second window, at the clock's falling edge at 120 ns, most likely because the change of step at 116 ns had left trapezoidal ringing that the first-order step at the clock's breakpoint damped. Breakpoints of the deck's own, 0.5 and 1 ns after the two switch-ons (``vbrk``), damp it before the windows: with it and the windows at 0.9 ps, 6f0 held within 0.003 dB over the second window at tt and the spurs read -70 dBc. The chain then costs about what it did at 2 ps: the model bench's own chain runs took 370, 424, 332 and 512 CPU seconds at tt, slow_cold, slow_hot and fast_cold in the clean-clone run of commit 1421e1e, against 374, 449, 358 and 515 in that of commit 6234c56 and 361, 510, 358 and 534 in that of commit 2e77e19, on the same circuits. The fine windows take what the coarse search saves, and the gain is 6f0 within 0.05 dB of the fine runs instead of 0.25 dB under them, with the spurs at -68 dBc at every corner.
