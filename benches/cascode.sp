@@ -3,18 +3,21 @@ Output stage: interstage, cascode, output tank, 100 ohm load and detector at 6f0
 .include ../circuits/passives/interstage.spice
 .include ../circuits/passives/tank.spice
 
-* 6f0 current per quad collector, peak, and the quad's harmonics against it
-* The first cut's pair and quad reach h6 of -9.2 dBV at the cascode input in the core bench (tt),
-* which this bench matches at 0.73 mA with the first cut's interstage and cascode. The new pair
-* gives 3 dB less, so the nominal drive is 0.52 mA.
-.param amp=0.52m
+* Drive. Each corner's 6f0 at the cascode input, as the core bench reads it at the
+* optimum code, plus 3 dB for the input power and the band edges. The bench sets the
+* quad's 6f0 collector current from the stage's small-signal transimpedance at 24 GHz,
+* so the drive follows the real load at each corner. Hot corners take slow_hot's level,
+* cold corners at low supply slow_cold's and at high supply fast_cold's.
+.param level_tt=-17.1 level_slow_cold=-17.1 level_slow_hot=-22.0 level_fast_cold=-10.4
+.param margin_db=3
 .param f0=4g
 .param h2=5.0 h4=0.63 h8=0.35
 .param iquad=4.2m
+.param amp=0
 
 vdd vdd 0 {vdd}
-vamp ampref 0 {amp}           $ read back as the nominal drive
-ramp ampref 0 1k
+blevel levelprobe 0 v = {margin_db} + (temper > 50 ? {level_slow_hot} : (temper < 0 ? ({vdd} > 2.55 ? {level_fast_cold} : {level_slow_cold}) : {level_tt}))
+rlevel levelprobe 0 1k
 
 * output stage supply, with the tank's share sensed apart from the bias
 vddc vddc 0 {vdd}
@@ -42,7 +45,7 @@ xdet rfp rfn vdet vdd 0 peak_det
 rsw vdet vsmp 1.2k
 csmp vsmp 0 200f
 
-.save v(ampref) v(outp) v(outn) v(rfp) v(rfn) v(vdet) i(vddc) i(vtank)
+.save v(levelprobe) v(outp) v(outn) v(rfp) v(rfn) v(vdet) i(vddc) i(vtank)
 .save v(xcas.c7) v(xcas.c8) v(xcas.e7_1) v(xcas.e8_1)
 
 .control
@@ -50,8 +53,8 @@ set num_threads=1
 
 * bias
 op
-let nominal = v(ampref)
-set nominal = "$&nominal"
+let drive_dbv = v(levelprobe)
+set drive = "$&drive_dbv"
 let ibias_ma = -1000*(i(vddc) + i(vtank))
 let iside_ma = 500*i(vtank)
 let vce7_dc = v(xcas.c7) - v(xcas.e7_1)
@@ -60,6 +63,15 @@ echo "iside_ma = $&iside_ma"
 echo "ibias_ma = $&ibias_ma"
 echo "vce7_op_v = $&vce7_dc"
 echo "vce9_op_v = $&vce9_dc"
+
+* drive for the level at the cascode input, from the transimpedance at 24 GHz
+ac lin 1 24g 24g
+let zin = mag(v(outp) - v(outn))
+let nominal_amp = 10^($drive/20)/zin
+let drive_ma = 1000*nominal_amp
+echo "drive_level_dbv = $drive"
+echo "drive_ma = $&drive_ma"
+set nominal = "$&nominal_amp"
 
 * band edges, small signal
 ac lin 3 22g 26g
