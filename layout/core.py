@@ -176,14 +176,15 @@ def quad():
     en_x = hbt_row(drawing, 0, -rows, 4, mirror=True)
     edge = ep_x[-1] + NPN_PITCH / 2
 
-    # tracks on Metal3: collectors outside the rows, bases between them
+    # bases between the rows on Metal3, collectors outside them on Metal5
     base_track = {"qbp": (0.7, 1.4), "qbn": (-1.4, -0.7)}
     # Each output takes the inner track of one row and the outer of the other, so both see the same wiring.
+    # The tracks are 0.5 um wide and 3.5 um apart, because they sit on the interstage's small tank.
     out_track = {}
     for sign, (near, far) in ((1, ("outp", "outn")), (-1, ("outn", "outp"))):
         out_track[sign] = {
-            near: sorted((sign * (rows + 1.8), sign * (rows + 2.6))),
-            far: sorted((sign * (rows + 4.1), sign * (rows + 4.9))),
+            near: sorted((sign * (rows + 1.95), sign * (rows + 2.45))),
+            far: sorted((sign * (rows + 5.95), sign * (rows + 6.45))),
         }
 
     # emitters on Metal2 along each row
@@ -194,26 +195,28 @@ def quad():
 
     # collector and base straps
     base_spans = {"qbp": [], "qbn": []}
+    out_spans = {}
     for y, mirror, centres, units, sign in ((rows, False, ep_x, ep_units, 1), (-rows, True, en_x, en_units, -1)):
         for x, (collector, base) in zip(centres, units):
-            strap(drawing, x - 0.875, x + 0.875, bar(y, COLLECTOR_BAR, mirror), out_track[sign][collector])
+            track = out_track[sign][collector]
+            strap(drawing, x - 0.875, x + 0.875, bar(y, COLLECTOR_BAR, mirror), track)
+            drawing.stack(M3, M5, x - 0.875, track[0], x + 0.875, track[1])
+            out_spans.setdefault(collector, []).extend((x - 0.875, x + 0.875))
             # the two rows' base straps sit side by side so that they never overlap between the rows
             offset = -0.575 * sign
             strap(drawing, x + offset - 0.3, x + offset + 0.3, bar(y, BASE_BAR, mirror), base_track[base])
             base_spans[base] += [x + offset - 0.3, x + offset + 0.3]
 
-    # outputs: full-width tracks on Metal3 and a Metal4 riser at each end, inner on one side and outer on the other
-    inner, outer = (edge + 0.4, edge + 1.2), (edge + 2.7, edge + 3.5)
-    risers = {"outp": (sorted((-inner[0], -inner[1])), outer), "outn": (sorted((-outer[0], -outer[1])), inner)}
-    for net, ends in risers.items():
+    # outputs: one Metal5 riser each, outp at the left end and outn at the right, so they never run side by side
+    riser = (edge + 0.4, edge + 1.0)
+    for net, side in (("outp", -1), ("outn", 1)):
+        x1, x2 = sorted((side * riser[0], side * riser[1]))
         for sign in (1, -1):
             low, high = out_track[sign][net]
-            drawing.metal(M3, ends[0][0], low, ends[1][1], high)
-            for x1, x2 in ends:
-                drawing.vias(M3, x1, low, x2, high)
-        for x1, x2 in ends:
-            drawing.metal(M4, x1, out_track[-1][net][0], x2, out_track[1][net][1])
-        drawing.label(M4, net, sum(ends[0 if net == "outp" else 1]) / 2, 0)
+            reach = max(out_spans[net]) if side < 0 else min(out_spans[net])
+            drawing.metal(M5, min(x1, reach), low, max(x2, reach), high)
+        drawing.metal(M5, x1, out_track[-1][net][0], x2, out_track[1][net][1])
+        drawing.label(M5, net, (x1 + x2) / 2, 0)
 
     # base coupling capacitors and feed resistors, mirrored about the middle
     column = (edge + 4.1, edge + 5.5)
@@ -487,7 +490,7 @@ def cascode_out():
     out_span = column(6) + 0.875
 
     # risers on Metal4, the p side on the left
-    vcas_riser, c_riser, b_riser = (20.6, 21.8), (23.2, 24.4), (28.0, 28.8)
+    vcas_riser, c_riser, b_riser = (20.6, 21.8), (23.2, 24.4), (28.2, 28.6)
 
     def span(sign, depths):
         return sorted((sign * depths[0], sign * depths[1]))
@@ -533,7 +536,10 @@ def cascode_out():
             drawing.place(drawing.fixed("npn13G2"), x, y, mirror)
             names = net[side]
             strap(drawing, x + 0.1, x + 0.875, bar(y, COLLECTOR_BAR, mirror), span(sign, c_track[names["c"]]))
-            strap(drawing, x, x + 0.6, bar(y, BASE_BAR, mirror), span(sign, b_track[names["b"]]))
+            base_y = span(sign, b_track[names["b"]])
+            strap(drawing, x, x + 0.6, bar(y, BASE_BAR, mirror), base_y)
+            if b_track[names["b"]] == far_b:
+                drawing.stack(M3, M5, x, base_y[0], x + 0.6, base_y[1])
             spans[sign, names["c"]] += [x + 0.1, x + 0.875]
             spans[sign, names["b"]] += [x, x + 0.6]
 
@@ -558,16 +564,19 @@ def cascode_out():
         for x in (-6.7, 6.7):
             drawing.place(drawing.pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, (low + high) / 2 - 0.39)
 
-    # c and b tracks on Metal3, each from its riser to its last strap
+    # c and b tracks, each from its riser to its last strap
+    # The far base tracks are on Metal5 and the near ones on Metal3, which keeps b7 and b8 apart
+    # where each crosses the other's straps.
     for (sign, name), depths in tracks.items():
         side = -1 if name in ("c7", "b7") else 1
         riser = c_riser if name[0] == "c" else b_riser
+        level = M5 if depths == far_b else M3
         low, high = span(sign, depths)
         end = side * riser[1]
         reach = max(spans[sign, name]) if side < 0 else min(spans[sign, name])
-        drawing.metal(M3, min(end, reach), low, max(end, reach), high)
+        drawing.metal(level, min(end, reach), low, max(end, reach), high)
         x1, x2 = sorted((side * riser[0], side * riser[1]))
-        drawing.vias(M3, x1, low, x2, high)
+        drawing.vias(M4 if level == M5 else M3, x1, low, x2, high)
 
     # outputs in the middle, shared by both cascode rows
     for sign, name in ((-1, "outp"), (1, "outn")):
