@@ -24,7 +24,9 @@ vddc vddc 0 {vdd}
 vtank vddc vddt 0
 
 * Quad collectors: each sinks its share of the pair current plus the mixing
-* products, through its own collector capacitance and output resistance.
+* products, through its own collector capacitance and output resistance. 30 fF a side is the
+* extracted quad's output capacitance at 4.2 mA per emitter node (11.8 fF differential at tt)
+* with the top level's 6 fF route estimate.
 bqp outp 0 i = {iquad} + {amp}*(sin(12*pi*{f0}*time) + {h2}*sin(4*pi*{f0}*time)
 + + {h4}*sin(8*pi*{f0}*time) + {h8}*sin(16*pi*{f0}*time)) * min(time/50p, 1)
 bqn outn 0 i = {iquad} - {amp}*(sin(12*pi*{f0}*time) + {h2}*sin(4*pi*{f0}*time)
@@ -32,8 +34,8 @@ bqn outn 0 i = {iquad} - {amp}*(sin(12*pi*{f0}*time) + {h2}*sin(4*pi*{f0}*time)
 iacq outn outp dc 0 ac 1
 rqp outp vdd 20k
 rqn outn vdd 20k
-cqp outp 0 12f
-cqn outn 0 12f
+cqp outp 0 30f
+cqn outn 0 30f
 
 xint outp outn vdd interstage
 xcas outp outn rfp rfn vddc 0 cascode_out
