@@ -389,6 +389,85 @@ def core(folder):
     return figures
 
 
+# quad bench
+
+STEERING_ORDERS = (1, 3, 5)
+
+
+def steering_errors(current, steering, f0):
+    """Lag of each odd harmonic of the steering behind the current's, less a quarter period, in s.
+
+    Both arguments are phasors by order. Each error is wrapped into half a period of its
+    own harmonic, so a late steering is positive.
+    """
+    errors = {}
+    for order in STEERING_ORDERS:
+        if abs(current[order]) == 0 or abs(steering[order]) == 0:
+            raise RecordError(f"no phase at {order} f0")
+        reference = current[order] * np.exp(-0.5j * math.pi * order)
+        turn = -np.angle(steering[order] / reference)
+        errors[order] = float(turn / (2 * math.pi * order * f0))
+    return errors
+
+
+def quad(folder):
+    record = read_raw(Path(folder) / "quad.raw")
+    time = vector(record, "time")
+    f0 = float(np.median(vector(record, "v(fin_probe)")))
+    stop = float(np.median(vector(record, "v(stop_probe)")))
+    periods = int(round(float(np.median(vector(record, "v(periods_probe)")))))
+    if not 1e9 < f0 < 10e9 or periods < 2:
+        raise RecordError(f"probes read {f0:g} Hz and {periods} periods")
+    start = stop - periods / f0
+    keep = (time >= start) & (time <= stop)
+
+    # the pair's differential current and the steering at the quad's bases
+    current = vector(record, "i(vicp)") - vector(record, "i(vicn)")
+    steering = vector(record, "v(xquad.qbp)") - vector(record, "v(xquad.qbn)")
+    a = harmonics(time, current, f0, start, periods, orders=STEERING_ORDERS)
+    b = harmonics(time, steering, f0, start, periods, orders=STEERING_ORDERS)
+    errors = steering_errors(a, b, f0)
+
+    # primary drops, and the one at the pair's largest forward Vbc
+    drops = {side: (vector(record, f"v(c{side})") - vector(record, f"v(e{side})"))[keep] for side in "pn"}
+    junctions = [(f"in{side}", side) for side in "pn"] + [("vref", side) for side in "pn"]
+    vbc_max, drop_at_vbc = -math.inf, 0.0
+    for base, side in junctions:
+        vbc = (vector(record, f"v({base})") - vector(record, f"v(c{side})"))[keep]
+        index = int(np.argmax(vbc))
+        if vbc[index] > vbc_max:
+            vbc_max, drop_at_vbc = float(vbc[index]), float(-drops[side][index])
+
+    cascode_in = vector(record, "v(outp)") - vector(record, "v(outn)")
+    inner = harmonics(time, cascode_in, f0, start, periods)
+    inner_dbv = {order: 20 * math.log10(max(abs(phasor), 1e-15)) for order, phasor in inner.items()}
+    output = vector(record, "v(rf_out_p)") - vector(record, "v(rf_out_n)")
+    out6 = harmonics(time, output, f0, start, periods, orders=[MAIN_ORDER])[MAIN_ORDER]
+    weights = np.gradient(time[keep])
+    pair_ma = -1e3 * np.sum((vector(record, "i(vicp)") + vector(record, "i(vicn)"))[keep] * weights) / np.sum(weights)
+
+    figures = {
+        "steering_peak_v": float(np.max(np.abs(steering[keep]))),
+        "b3_b1": abs(b[3]) / abs(b[1]),
+        "a3_a1": abs(a[3]) / abs(a[1]),
+        "b5_b1": abs(b[5]) / abs(b[1]),
+        "a5_a1": abs(a[5]) / abs(a[1]),
+    }
+    for order in STEERING_ORDERS:
+        figures[f"phase_f{order}_ps"] = errors[order] * 1e12
+    figures.update({
+        "drop_peak_mv": 1e3 * max(float(np.max(np.abs(drop))) for drop in drops.values()),
+        "drop_at_vbc_mv": 1e3 * drop_at_vbc,
+        "vbc_pair_max_v": vbc_max,
+        "h2_dbc": inner_dbv[2] - inner_dbv[MAIN_ORDER],
+        "h4_dbc": inner_dbv[4] - inner_dbv[MAIN_ORDER],
+        "h8_dbc": inner_dbv[8] - inner_dbv[MAIN_ORDER],
+        "pout6_dbm": dbm(out6, LOAD_OHM),
+        "pair_ma": pair_ma,
+    })
+    return figures
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -396,11 +475,11 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="borsix.measure", description=__doc__)
-    parser.add_argument("bench", choices=["chain", "core"])
+    parser.add_argument("bench", choices=["chain", "core", "quad"])
     parser.add_argument("folder")
     arguments = parser.parse_args(argv)
     try:
-        figures = {"chain": chain, "core": core}[arguments.bench](arguments.folder)
+        figures = {"chain": chain, "core": core, "quad": quad}[arguments.bench](arguments.folder)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -144,3 +144,117 @@ def test_spur_level_of_a_known_tone():
     clean = measure.spur_level(time, wave, F0, 0.5e-9, 16)
     assert clean < -80
     assert measure.spur_level(time, wave + tone, F0, 0.5e-9, 16) == pytest.approx(-40.0, abs=0.5)
+
+
+# quad bench
+
+QUAD_CURRENT = {1: 10e-3, 3: 3e-3, 5: 1.2e-3}
+QUAD_STEERING = {1: 0.2, 3: 0.05, 5: 0.03}
+# steering errors in ps, late positive
+QUAD_ERRORS = {1: 3.0, 3: -2.0, 5: 1.0}
+
+
+def write_record(path, names, columns):
+    points = len(columns[0])
+    header = ["Title: synthetic quad record written by tests/test_measure.py", "Date: none",
+              "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack(columns).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+
+
+def quad_waves(time):
+    """Known waveforms of the quad bench: the steering lags the current by a quarter
+    period plus QUAD_ERRORS, with b3/b1 of 0.25 against a3/a1 of 0.3."""
+    omega = 2 * math.pi * F0
+    current = sum(a * np.sin(n * omega * time) for n, a in QUAD_CURRENT.items())
+    steering = sum(b * np.sin(n * omega * (time - 0.25 / F0 - QUAD_ERRORS[n] * 1e-12))
+                   for n, b in QUAD_STEERING.items())
+    return current, steering
+
+
+def quad_record(folder, swapped=False):
+    steps = 0.6e-12 + 0.6e-12 * np.abs(np.sin(np.arange(6000) * 0.7))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    omega = 2 * math.pi * F0
+    current, steering = quad_waves(time)
+    cosine = np.cos(omega * time)
+    # side p: its collector 80 mV under its emitter at the base's peak, Vbc 0.18 V there;
+    # side n: a 20 mV drop and at most 0.08 V of Vbc
+    worst = {"in": 1.1 + 0.4 * cosine, "c": 1.35 - 0.03 * cosine, "e": np.full_like(time, 1.4)}
+    other = {"in": 1.1 - 0.4 * cosine, "c": np.full_like(time, 1.38), "e": np.full_like(time, 1.4)}
+    sides = {"n": worst, "p": other} if swapped else {"p": worst, "n": other}
+    cascode = 0.2 * np.cos(6 * omega * time) + 0.1 * np.cos(2 * omega * time + 1.0) \
+        + 0.02 * np.cos(4 * omega * time) + 0.01 * np.cos(8 * omega * time - 0.5)
+    load = 0.5 * np.cos(6 * omega * time + 0.3)
+    columns = {
+        "time": time,
+        "v(fin_probe)": np.full_like(time, F0),
+        "v(stop_probe)": np.full_like(time, time[-1]),
+        "v(periods_probe)": np.full_like(time, 12.0),
+        "i(vicp)": -4.2e-3 + current / 2,
+        "i(vicn)": -4.2e-3 - current / 2,
+        "v(xquad.qbp)": 2.3 + steering / 2,
+        "v(xquad.qbn)": 2.3 - steering / 2,
+        "v(vref)": np.full_like(time, 1.0),
+        "v(outp)": 2.5 + cascode / 2,
+        "v(outn)": 2.5 - cascode / 2,
+        "v(rf_out_p)": 2.5 + load / 2,
+        "v(rf_out_n)": 2.5 - load / 2,
+    }
+    for side, waves in sides.items():
+        columns[f"v(in{side})"] = waves["in"]
+        columns[f"v(c{side})"] = waves["c"]
+        columns[f"v(e{side})"] = waves["e"]
+    write_record(Path(folder) / "quad.raw", list(columns), list(columns.values()))
+    return time
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_quad_figures_of_a_known_record(tmp_path, swapped):
+    time = quad_record(tmp_path, swapped)
+    figures = measure.quad(tmp_path)
+    for order, error in QUAD_ERRORS.items():
+        assert figures[f"phase_f{order}_ps"] == pytest.approx(error, abs=0.2), order
+    assert figures["b3_b1"] == pytest.approx(0.25, abs=0.002)
+    assert figures["a3_a1"] == pytest.approx(0.3, abs=0.002)
+    window = time >= time[-1] - 12 / F0
+    assert figures["steering_peak_v"] == pytest.approx(np.max(np.abs(quad_waves(time)[1][window])), rel=0.01)
+    assert figures["drop_peak_mv"] == pytest.approx(80.0, abs=0.5)
+    assert figures["drop_at_vbc_mv"] == pytest.approx(80.0, abs=0.5)
+    assert figures["vbc_pair_max_v"] == pytest.approx(0.18, abs=0.002)
+    assert figures["h2_dbc"] == pytest.approx(-6.02, abs=0.1)
+    assert figures["h4_dbc"] == pytest.approx(-20.0, abs=0.1)
+    assert figures["h8_dbc"] == pytest.approx(-26.02, abs=0.1)
+    assert figures["pout6_dbm"] == pytest.approx(0.969, abs=0.05)
+    assert figures["pair_ma"] == pytest.approx(8.4, abs=0.01)
+
+
+def test_quad_steering_half_a_period_off_reads_far_off():
+    # the inverted steering sits a half period away, which no small error may hide
+    time = np.linspace(0, 12 / F0, 12 * 500 + 1)
+    current, steering = quad_waves(time)
+    a = measure.harmonics(time, current, F0, 0.0, 12, orders=measure.STEERING_ORDERS)
+    b = measure.harmonics(time, -steering, F0, 0.0, 12, orders=measure.STEERING_ORDERS)
+    errors = measure.steering_errors(a, b, F0)
+    assert abs(errors[1]) * 1e12 > 100
+
+
+@pytest.mark.parametrize("name", ["garbled.rec", None])
+def test_broken_quad_record_fails_the_command(tmp_path, capsys, name):
+    if name:
+        shutil.copy(CASES / name, tmp_path / "quad.raw")
+    assert measure.main(["quad", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("error: ")
+
+
+def test_quad_record_without_the_steering_fails(tmp_path):
+    quad_record(tmp_path)
+    record = (tmp_path / "quad.raw").read_bytes().replace(b"v(xquad.qbn)", b"v(xquad.qbx)")
+    (tmp_path / "quad.raw").write_bytes(record)
+    with pytest.raises(measure.RecordError, match="qbn"):
+        measure.quad(tmp_path)
