@@ -55,7 +55,6 @@ rload rf_out_p rf_out_n 100
 .control
 set num_threads=1
 run
-rusage totcputime
 write quad.raw
 .endc
 .end

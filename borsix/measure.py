@@ -428,7 +428,8 @@ def quad(folder):
     b = harmonics(time, steering, f0, start, periods, orders=STEERING_ORDERS)
     errors = steering_errors(a, b, f0)
 
-    # primary drops, and the one at the pair's largest forward Vbc
+    # primary drops, and the one at the pair's largest forward Vbc, positive where the
+    # collector sits under its quad emitter and so adds to that forward bias
     drops = {side: (vector(record, f"v(c{side})") - vector(record, f"v(e{side})"))[keep] for side in "pn"}
     junctions = [(f"in{side}", side) for side in "pn"] + [("vref", side) for side in "pn"]
     vbc_max, drop_at_vbc = -math.inf, 0.0
