@@ -1,6 +1,6 @@
 * quadrature: quad steering network, current transformer and lumped delay line, 4 GHz
 .subckt quadrature cp cn ep en bp bn lpri=0.9n lsec=24n kt=0.85 rdc=0.5 qind=12 fq=12g
-+ cwsec=34f cwpri=3f cps=10f z0=126 tsec=5.98p rterm=126 cwline=3f kadj=0.2
++ cwsec=34f cwpri=3f cps=10f z0=124 tsec=6.05p rterm=124 cwline=3f kadj=0.25
 
 * coil loss
 * Every coil has a series resistance and a skin branch (an eighth of its inductance across a
