@@ -214,8 +214,8 @@ xrtn tn 0 0 rppd w=4u l={lterm}
 .ends quadrature
 
 * terminating half coil, with its skin branch and its winding capacitance
-* A line coil is about one and a half turns for 0.55 nH, and 3 fF puts its self-resonance
-* near 120 GHz.
+* A line coil is about one and a half turns for 0.5 nH, and 3 fF puts its self-resonance
+* near 130 GHz.
 .subckt quadrature_coil a b l=1n kskin=9.4e9 kser=1.6e9 cw=4f
 lmain a x {l}
 lskin x y {l/8}
