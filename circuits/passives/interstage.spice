@@ -1,10 +1,10 @@
 * Interstage tank at 6f0 between the quad and the cascode, lumped model
 
-.subckt interstage outp outn vdd lhalf=1.303n kct=0.8 ctw=1.4u ltrap2=2.34n ctrap2w=10.42u ltrap4=3.51n ctrap4w=4.3u
+.subckt interstage outp outn vdd lhalf=1.47n kct=0.8 ctw=1.4u ltrap2=2.64n ctrap2w=9.807u ltrap4=3.96n ctrap4w=4.051u
 + qind=10 fres=24g
 
 * centre-tapped feed, 2 lhalf (1 + kct) differential, Q 10 at 24 GHz as a series loss
-* The halves are coupled tightly so that the common mode sees only lhalf (1 - kct), about 0.26 nH.
+* The halves are coupled tightly so that the common mode sees only lhalf (1 - kct), about 0.29 nH.
 * A looser feed lets the pair's full-wave current swing the quad's collectors at 2f0, which pulls
 * the quad's switching off its quarter period.
 lhp vdd np {lhalf}
@@ -14,9 +14,9 @@ rhn nn outn {6.2832*fres*lhalf/qind}
 kc lhp lhn {kct}
 
 * tuning
-* Centred on the extracted quad and output stage, whose wiring pulled the schematic-only values
-* about 2 GHz low. Every inductor is 0.78 of its old value, with the trap capacitors widened to
-* hold the notches.
+* Centred on the extracted quad and output stage with the delay-line steering in place. Every
+* inductor is 0.88 of the schematic-only values, with the trap capacitors widened to hold the
+* notches, which puts 22 and 26 GHz within 1 dB of each other at tt.
 xct outp outn cap_cmim w={ctw} l={ctw}
 
 * 2f0 and 4f0 traps
