@@ -1,6 +1,6 @@
 * quadrature: quad steering network, current transformer and lumped delay line, 4 GHz
-.subckt quadrature cp cn ep en bp bn lpri=0.9n lsec=24n kt=0.85 rdc=0.5 qind=12 fq=12g
-+ cwsec=34f cwpri=3f cps=10f z0=124 tsec=6.05p rterm=124 cwline=3f kadj=0.25
+.subckt quadrature cp cn ep en bp bn lpri=0.9n lsec=32n kt=0.85 rdc=0.5 qind=12 fq=12g
++ cwsec=39f cwpri=3f cps=10f z0=124 tsec=6.12p rterm=400 cwline=3f kadj=0.25
 
 * coil loss
 * Every coil has a series resistance and a skin branch (an eighth of its inductance across a
@@ -32,9 +32,9 @@ cwpp cp wp {cwpri}
 cwpn cn wn {cwpri}
 
 * secondaries, to ground, wound the same way on one core
-* lsec is about nine turns of TopMetal2 some 250 um across. Its turns and underpass put
-* about 34 fF across it, so it self-resonates near 5.6 GHz. With its cold end grounded that
-* capacitance sits at the line's input in place of the first half-section (24 fF), and
+* lsec is about ten turns of TopMetal2 some 250 um across. Its turns and underpass put
+* about 39 fF across it, so it self-resonates near 4.5 GHz. With its cold end grounded that
+* capacitance sits at the line's input in place of the first half-section (25 fF), and
 * its excess adds under a picosecond. Left across the secondary's own terminals above the
 * line's input it would resonate with the core and lag 3f0 by tens of picoseconds.
 lsp sp xsp {lsec}
@@ -203,9 +203,14 @@ kn8 ln8 ln9 {kadj}
 kn9 ln9 ln10 {kadj}
 
 * termination
-* The quad's bases load bp and bn with about 52 fF and 1.5 kohm a side, which takes the
-* place of the last full shunt (47 fF), so the line ends in a half coil into rterm. rppd 4 um wide is 17.5 ohm of heads
-* and 64.8 ohm/um at typical.
+* The line ends in about three times its own impedance. The phase at the bases is then pinned
+* near the odd quarter-wave points, so the line's delay, which cap_cmim's corner moves by
+* 5 percent, pulls the steering's phase about a third as much as into a matched end, and
+* the quarter-period error stays under 3 degrees at every corner. The reflection raises the
+* steering, so lsec is larger than a matched line would need. The quad's bases load bp and bn
+* with about 52 fF and 1.5 kohm a side, which takes the place of the last full shunt (50 fF),
+* so the line ends in a half coil into rterm. rppd 4 um wide is 17.5 ohm of heads and
+* 64.8 ohm/um at typical.
 .param lterm={(rterm-17.5)/64.8*1e-6}
 xltp bp tp quadrature_coil l={lline/2} kskin={kskin} kser={kser} cw={cwline/2}
 xltn bn tn quadrature_coil l={lline/2} kskin={kskin} kser={kser} cw={cwline/2}
