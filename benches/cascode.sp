@@ -8,7 +8,7 @@ Output stage: interstage, cascode, output tank, 100 ohm load and detector at 6f0
 * quad's 6f0 collector current from the stage's small-signal transimpedance at 24 GHz,
 * so the drive follows the real load at each corner. Hot corners take slow_hot's level,
 * cold corners at low supply slow_cold's and at high supply fast_cold's.
-.param level_tt=-17.1 level_slow_cold=-17.1 level_slow_hot=-22.0 level_fast_cold=-10.4
+.param level_tt=-5.0 level_slow_cold=-8.2 level_slow_hot=-13.7 level_fast_cold=-1.2
 .param margin_db=3
 .param f0=4g
 .param h2=5.0 h4=0.63 h8=0.35

@@ -19,8 +19,10 @@ xrb11 vbb b11 vss rppd w=1u l=20u       $ 5 kohm base feeds
 xrb12 vbb b12 vss rppd w=1u l=20u
 
 * input coupling
-xcin11 outp b11 cap_cmim w=7u l=7u      $ 75 fF, smallest MIM, light load on the tank
-xcin12 outn b12 cap_cmim w=7u l=7u
+xcin11 outp b11 cap_cmim w=4u l=4u      $ 25 fF into 18 fF and the base, about half of the old swing
+xcin12 outn b12 cap_cmim w=4u l=4u
+xcdiv11 b11 vss cap_cmim w=3.4u l=3.4u
+xcdiv12 b12 vss cap_cmim w=3.4u l=3.4u
 
 * followers
 xq11 vcf b11 vdet vss npn13G2 Nx=1
