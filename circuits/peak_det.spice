@@ -18,9 +18,11 @@ xcbb vbb vss cap_cmim w=20u l=20u       $ ac ground for the base resistors
 xrb11 vbb b11 vss rppd w=1u l=20u       $ 5 kohm base feeds
 xrb12 vbb b12 vss rppd w=1u l=20u
 
-* input coupling
-xcin11 outp b11 cap_cmim w=4u l=4u      $ 25 fF into 18 fF and the base, about half of the old swing
-xcin12 outn b12 cap_cmim w=4u l=4u
+* input divider
+* 10 fF into 18 fF and the base, about a quarter of the old swing, so fast_cold's level
+* stays inside the comparator's window; a lighter load on the tank than the old 75 fF
+xcin11 outp b11 cap_cmim w=2.5u l=2.5u
+xcin12 outn b12 cap_cmim w=2.5u l=2.5u
 xcdiv11 b11 vss cap_cmim w=3.4u l=3.4u
 xcdiv12 b12 vss cap_cmim w=3.4u l=3.4u
 

@@ -271,3 +271,42 @@ extracted         3.31   3.81       3.71      2.24
 ================  =====  =========  ========  =========
 
 A smaller interstage tuning capacitor (ctw from 2.65 um to 1.9 um, not kept) gave 3.00, 3.70, 3.69 and 3.49 dB at the same four corners on the extracted stage, so retuning the interstage alone does not recover the band. The added capacitance raises the interstage's loaded Q, and the band no longer spans the corners' spread. The planned fix is to face the two transconductor rows across one shared pair of base tracks, as in the quad. That halves the base tracks, removes the base risers and takes the tracks away from the emitter straps. The c7 and c8 nets take the long risers instead, which costs nothing because 20 fF there does not move the band.
+
+Quad drive as a delayed copy
+----------------------------
+
+The integrating network was replaced by a current transformer in the pair's collector paths and a lumped delay line into the quad's bases (``circuits/passives/quadrature.spice``). The figures below come from ``signoff sim signoff/borsix.toml quad`` and ``core`` at the corner named, on the extracted core, while the network was being chosen. The quad bench holds code 15 for 10 ns and reads the steering's phase at f0, 3f0 and 5f0 against a quarter-period delay of the pair's own differential current.
+
+**The termination hid the corner spread.** The first line was swept in impedance with its rppd end fixed at 150 ohm, so every point but one was mismatched and the phase spread over the corners read smaller than it was. The end's length is now computed from ``rterm`` (17.5 ohm of heads and 64.8 ohm/um for rppd 4 um wide at tt).
+
+**A large primary spiked the collectors.** At 1.5 nH, L di/dt at the pair's edges put 490 mV across the primary at the instant of the pair's Vbc peak at fast_cold. The primary is now 0.9 nH, with a larger secondary to keep the mutual inductance.
+
+**5f0 ran late on a high-impedance line.** The quad's bases (about 52 fF and 1.5 kohm a side) and the secondary's winding capacitance did not fit the half-sections of a 150 ohm line. At 124 ohm the bases take the place of the last full shunt, and the line ends in a half coil.
+
+**Dispersion put 5f0 2 ps behind 3f0.** A constant-k line with the coils' own capacitance is slower at 5f0. Coupling adjacent coils at k 0.25, as in a wound delay line, with each coil cut by 1 + 2k to hold the impedance, flattened it.
+
+**The secondary resonates below 3f0.** The secondary's turns put tens of femtofarads across it (39 fF for 32 nH, a self-resonance near 4.5 GHz). Modelled across the winding above the line's input, it resonates with the core and lags 3f0 by tens of picoseconds. With the winding's cold end grounded, that capacitance sits at the line's input in place of the first half-section, where it adds under a picosecond.
+
+**A matched line missed the quarter period at fast_cold.** With the line matched (124 ohm), the transformer still advanced f0 by 5.7 ps at tt and 10 ps at fast_cold, where cap_cmim is 0.9 times typical. The zero-crossing error was 3.9 degrees at tt and 8.7 at fast_cold against 3. A longer line fixed tt and fast_cold but took slow_hot's 4f0 back to -17 to -20 dBc. Ending the line in 400 ohm, about three times its impedance, pins the phase near the odd quarter-wave points, so the line's delay moves it about a third as much. The reflection raised the steering to 0.34 V at fast_cold, so the secondary went from 24 to 32 nH. The f0 advance is then 0.5 to 3.4 ps over the corners, 4f0 at the cascode input -28 to -46 dBc and the crossing error 2.7 to 3.0 degrees at the slow and fast corners with the sections at 6.12 ps (6.05 ps gave 4.0 degrees at fast_cold, 6.3 ps 4.7 at slow_cold).
+
+**The steering copy and the ideal copy.** At design time a scratch deck drove the quad's bases with an ideal quarter-period copy of the pair's current at the same fundamental (never in a committed bench). On the matched network the transistors gave 6f0 of +4.9 dBm at tt against +4.3 for the ideal copy and -5.1 against -6.1 at slow_hot, with 4f0 at -34 against -43 dBc and -24 against -30 dBc, so the network costs no 6f0 and 6 to 9 dB of 4f0 against the ideal. This was not repeated on the final network.
+
+**A second maximum at -6 dBm.** With the reflecting end the tt sweep at -6 dBm has its first null at code 30 and rises again at code 31, which the maxima row counts. The matched line had one maximum there. It is listed.
+
+The 24 GHz tracks and the interstage
+------------------------------------
+
+**The interstage was centred low on the drawn core.** The quad's output tracks (0.8 um Metal3 1.5 um apart, risers side by side) and the output stage's base tracks pulled the interstage from 23.6 to 21.6 GHz (ac at the dc point). The quad's outputs now run on Metal5, 0.5 um wide and 3.5 um apart, with one riser each at opposite ends, which took each output's wiring from 12.5 to 6.6 fF a side (``signoff extract``). The far base track of each output-stage row moved to Metal5, which took b7 to b8 from 1.95 to 0.76 fF. Most of b7's remaining 21.9 fF is the bottom plate of its 16 um input capacitor, so a wider or shorter track gains little. Feeding the bases from the middle of their rows would cut their tracks by about a fifth but needs a Metal5 run under the ground spine, and was not done.
+
+**Damping the interstage removed level, not tilt.** The quad drives the interstage as a current source, so away from resonance its impedance is set by its capacitance alone. About 1 kohm across it brought the loaded Q from about 9 to 5, but took 4.5 dB off 24 GHz and 2 dB off the band edges at tt. The interstage stays undamped, and its loaded Q stays near 9 against the plan's 5.
+
+**The steering moved the band's tilt.** The interstage centred with the old steering (inductors at 0.78 of their schematic-only values) gave 22 and 26 GHz at +2.6 and +8.2 dBm at tt with the new steering, because the transformer's f0 advance grows at the lower edge. At 0.88 they are +5.3 and +6.2 dBm, with +9.9 dBm at 24 GHz, and slow_hot's 26 GHz reads -6.2 dBm at code 15 (quad bench).
+
+**The output stage's bench carried a 12 fF quad.** The extracted quad's collectors measure 11.8 fF differential at tt (4.2 mA an emitter node), 23.6 fF a side, and the top level adds 6 fF of route. The bench's stand-in is now 30 fF a side, which moved its band loss at tt from 6.7 to 7.0 dB.
+
+**The output stage compresses at the new level.** Driven at the core's 6f0 at the cascode input plus 3 dB, the stage compresses by 3.3 dB at tt and 7.0 dB at fast_cold, and its peak Vce reaches 2.16 and 2.62 V against 2.0 V. The stage was sized for a level 8 to 12 dB lower. Its current and its bias belong with the reference for every tail and are listed.
+
+Detector window
+---------------
+
+6f0 at the optimum code now spans +0.2 dBm (slow_hot) to +13.2 dBm (fast_cold), where the detector's window of 0.15 to 0.35 V holds about 9 dB of output. A capacitive divider at each follower base (25 fF from the output into 18 fF to ground, about half the old swing) puts slow_hot at 0.153 V and tt at 0.344 V. fast_cold reads 0.51 V and is listed with the spread of the tails. The detector's bench now drives each corner at its own 6f0 at the optimum instead of -4 and +3 dBm, which the core no longer gives.

@@ -172,3 +172,93 @@ The first cut was read as a whole, and the pair was characterised alone on the k
      - medium
      - 3.5 dB budgeted for the tanks, interstage loaded Q under 5, traps at 8 and 16 GHz. On the drawn output stage the tanks lose 4.6 to 6.9 dB at the band edges, and both rows are listed.
      - ``cascode``: ``cascode_band``; ``chain``: ``pout6_band``.
+
+Review of the second cut
+------------------------
+
+The second cut was read with its benches, rows and open items, and short runs of the extracted core at a held code located its losses. Findings 27 to 35 came from that reading, 36 to 40 from a review of the changed plan by hand calculation and a script of the delay line's transfer, and 41 from a first realisable model of the steering network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Bench and row
+   * - 27
+     - The quad's steering was the integral of the pair's current, which lags every harmonic by 90 degrees where a quarter-period delay lags the nth by n times 90. At tt its phase errors were -10, +78 and +104 degrees at f0, 3f0 and 5f0, and 4f0 at the cascode input was -11.6 dBc (-5.5 at slow_hot).
+     - high
+     - A current transformer in the collector paths feeds a ten-section lumped line, so the steering is a linear copy of the pair's current delayed by a quarter period. The line ends in about three times its impedance, which pins its phase against the MIM corner.
+     - ``quad``: ``quad_steering_peak`` (0.15 to 0.3 V) at every corner, at -6 and +6 dBm and at both band edges, with the phase errors, b3/b1 and the winding's drop printed. ``core``: ``core_2f0``, ``core_4f0``, ``core_8f0``, ``quad_quarter``.
+   * - 28
+     - The drawn core's 24 GHz wiring (the quad's outputs and the output stage's base tracks, about 15 fF) pulled the interstage from 24.15 to 21.55 GHz and cost 5.8 dB of 6f0 at tt.
+     - high
+     - The quad's outputs run on Metal5, 3.5 um apart, with one riser each at opposite ends. The output stage's far base tracks moved to Metal5. The interstage is centred on the extracted load.
+     - ``extraction``: ``extraction_loss`` (at most 1.5 dB) at every corner, drawn cells as schematics against extracted.
+   * - 29
+     - The tails follow supply, rppd and beta, about 2 dB of 6f0 each way.
+     - medium
+     - Not taken in this cut. A reference for every tail is the next step, and the spread of 6f0 over the corners stays listed.
+     - Listed in ``signoff/pending`` (``chain_vdet``, ``detector_high``, ``core_curvature``).
+   * - 30
+     - The band was centred low (22 GHz +2.0 dBm, 26 GHz -6.6 dBm at tt).
+     - medium
+     - The interstage was centred with the new steering in place, with every inductor at 0.88 of its schematic-only value.
+     - ``chain``: ``pout6_band`` at both edges; the two figures in the README.
+   * - 31
+     - The output stage's bench drove it at a level the core never gave.
+     - medium
+     - The bench drives each corner at the core bench's 6f0 at the cascode input plus 3 dB, set through the stage's transimpedance at 24 GHz, with the extracted quad's output capacitance as the stand-in.
+     - ``cascode``: ``cascode_compression``, ``cascode_vce_peak``.
+   * - 32
+     - The measurement's device figures had no known-answer test.
+     - medium
+     - Not taken in this cut (listed).
+     - pytest.
+   * - 33
+     - The search was not tried at the comparator's real offset.
+     - medium
+     - Not taken in this cut (listed).
+     - The logic bench's model cases.
+   * - 34
+     - Stale figures in the documents and open items.
+     - low
+     - The README, the datasheet and the open items are restated from one clean-clone run named with its commit and the machine's cores.
+     - README, ``signoff/pending``.
+   * - 35
+     - A crashed ``signoff sim`` under ``make chain`` and an unreachable optimum in the fit could pass silently.
+     - low
+     - Not taken in this cut (listed).
+     - pytest; the Makefile.
+   * - 36
+     - A lumped line of four 15.6 ps sections cannot hold 3 ps over f0 to 5f0 and the MIM corner.
+     - high
+     - Ten sections of 6.1 ps with adjacent coils coupled (which flattens the constant-k dispersion), the quad's bases as the last shunt, and an end at about three times the line's impedance.
+     - ``quad``: phase errors printed at every corner; ``core``: ``core_4f0``, ``quad_quarter``.
+   * - 37
+     - A sense resistor would forward-bias the pair by another 0.1 V at slow_cold.
+     - high
+     - A current transformer with 0.9 nH one-turn primaries. Its drop at the instant of the pair's Vbc peak is 7 to 56 mV over the corners.
+     - ``quad``: the drop printed; ``chain``: ``chain_vbc``.
+   * - 38
+     - An unsettled reference would send the search to code 31.
+     - high
+     - Not taken in this cut. It goes with the reference of finding 29.
+     - Listed.
+   * - 39
+     - A fixed delay is wrong at the band edges.
+     - medium
+     - The quad bench runs at 3.667 and 4.333 GHz, and the interstage's centre was chosen with the new steering so that 22 and 26 GHz balance at tt.
+     - ``quad``: ``quad_steering_peak_band``; ``chain``: ``pout6_band``.
+   * - 40
+     - A 12 percent tail budget cannot close with a bandgap over rppd.
+     - medium
+     - Not taken in this cut. It goes with the reference of finding 29.
+     - Listed.
+   * - 41
+     - A current transformer advances f0 and drops more than planned.
+     - medium
+     - The network is judged by its outcome at the quad bench. A larger secondary (32 nH with its winding capacitance of 39 fF modelled) and the reflecting end cut the f0 advance to 0.5 to 3.4 ps at 4 GHz.
+     - ``quad``: phase errors and drop printed; ``core_4f0``, ``core_8f0``; ``chain``: ``chain_vbc``.
