@@ -3,7 +3,7 @@ Borsix datasheet
 
 Borsix is a hard IP block for IHP SG13G2 that multiplies a 4 GHz LO by six and delivers 24 GHz into a 100 ohm differential load. One block sits in each transmit channel of a four-channel 24 GHz radar transmitter that distributes its LO at 4 GHz.
 
-The whole multiplication happens in one bootstrapped Gilbert cell. The balun drives an npn13G2 pair in which each side is a current-steering pair of its own, a signal device and a catch device over an NMOS source. The pair's current is therefore a square wave whose duty the bias code sets against a reference. At 50% duty its third harmonic peaks (the pair's second 3f0 maximum) and its even harmonics cancel. A lumped quadrature network feeds the switching quad from the pair's collectors, so the quad is steered a quarter period after the current it carries and self-mixes 3f0 into 6f0. An interstage tank and a cascode output stage then drive the output tank and the load.
+The whole multiplication happens in one bootstrapped Gilbert cell. The balun drives an npn13G2 pair in which each side is a current-steering pair of its own, a signal device and a catch device over an NMOS source. The pair's current is therefore a square wave whose duty the bias code sets against a reference. At 50% duty its third harmonic peaks (the pair's second 3f0 maximum) and its even harmonics cancel. The pair's collector current reaches the switching quad's emitters through a current transformer, whose secondaries feed a lumped delay line into the quad's bases. The quad is therefore steered by a copy of the current it carries, a quarter period later, and self-mixes 3f0 into 6f0. An interstage tank and a cascode output stage then drive the output tank and the load.
 
 The best bias moves with input power, process and temperature, so the block searches its 5-bit bias code after each reset. A peak detector on the output, a sampled comparator and a small SystemVerilog state machine compare the output at two neighbouring codes per step and binary-search from mid-code. The result is held until the next reset.
 
@@ -342,7 +342,7 @@ The source column names the bench and the label that signoff gives the figure. s
 Harmonics and balance
 ---------------------
 
-The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where the output tank, loaded to a Q near 2.5 by the 100 ohm load, takes only 2 to 3 dB off, and the interstage, held at a low Q for the band edges, takes little more. The pair's differential current and the quad's steering each change sign every half period, so with exact balance their product repeats every half period and holds even harmonics only. 5f0 and 7f0 therefore come from the balun's imbalance and the devices' mismatch. The table lists the harmonics at the load after the search at typical, balanced and with 0.5 dB / 1.1 degree imbalance at each mismatch sample. 4f0 and 8f0 are even. They cancel only as far as the quad's steering matches its current a quarter period later, so balance does not remove them.
+The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where the output tank, loaded to a Q near 2.5 by the 100 ohm load, takes only 2 to 3 dB off, and the interstage takes a few dB more. The pair's differential current and the quad's steering each change sign every half period, so with exact balance their product repeats every half period and holds even harmonics only. 5f0 and 7f0 therefore come from the balun's imbalance and the devices' mismatch. The table lists the harmonics at the load after the search at typical, balanced and with 0.5 dB / 1.1 degree imbalance at each mismatch sample. 4f0 and 8f0 are even. They cancel only as far as the quad's steering matches its current a quarter period later, so balance does not remove them.
 
 .. begin generated balance, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 

@@ -1,10 +1,10 @@
 * Interstage tank at 6f0 between the quad and the cascode, lumped model
 
-.subckt interstage outp outn vdd lhalf=1.47n kct=0.8 ctw=1.4u ltrap2=2.64n ctrap2w=9.807u ltrap4=3.96n ctrap4w=4.051u
+.subckt interstage outp outn vdd lhalf=1.336n kct=0.8 ctw=1.4u ltrap2=2.4n ctrap2w=10.29u ltrap4=3.6n ctrap4w=4.249u
 + qind=10 fres=24g
 
 * centre-tapped feed, 2 lhalf (1 + kct) differential, Q 10 at 24 GHz as a series loss
-* The halves are coupled tightly so that the common mode sees only lhalf (1 - kct), about 0.29 nH.
+* The halves are coupled tightly so that the common mode sees only lhalf (1 - kct), about 0.27 nH.
 * A looser feed lets the pair's full-wave current swing the quad's collectors at 2f0, which pulls
 * the quad's switching off its quarter period.
 lhp vdd np {lhalf}
@@ -15,8 +15,9 @@ kc lhp lhn {kct}
 
 * tuning
 * Centred on the extracted quad and output stage with the delay-line steering in place. Every
-* inductor is 0.88 of the schematic-only values, with the trap capacitors widened to hold the
-* notches, which puts 22 and 26 GHz within 1 dB of each other at tt.
+* inductor is 0.8 of the schematic-only values, with the trap capacitors widened to hold the
+* notches. At 0.88, 22 and 26 GHz balanced at tt, but the slow corners, whose MIM is 10 percent
+* up, fell below the band and 26 GHz at slow_hot missed.
 xct outp outn cap_cmim w={ctw} l={ctw}
 
 * 2f0 and 4f0 traps

@@ -1,6 +1,6 @@
 # Borsix
 
-Borsix is a hard IP block for IHP SG13G2 that multiplies a 4 GHz, 0 dBm LO by six and delivers 24 GHz into a 100 ohm differential load. One sits in each transmit channel of a four-channel 24 GHz radar transmitter that distributes its LO at 4 GHz. A single bootstrapped Gilbert cell does the whole multiplication. Each side of the npn13G2 pair is a current-steering pair of its own, a signal device and a catch device over an NMOS source, so the pair's current is a square wave whose duty the bias sets against a reference. At 50% duty its third harmonic peaks (the pair's second 3f0 maximum). The quad, steered a quarter period later from the same current, self-mixes 3f0 into 6f0. A 5-bit bias code is searched at power-up by a peak detector, a sampled comparator and a small SystemVerilog state machine.
+Borsix is a hard IP block for IHP SG13G2 that multiplies a 4 GHz, 0 dBm LO by six and delivers 24 GHz into a 100 ohm differential load. One sits in each transmit channel of a four-channel 24 GHz radar transmitter that distributes its LO at 4 GHz. A single bootstrapped Gilbert cell does the whole multiplication. Each side of the npn13G2 pair is a current-steering pair of its own, a signal device and a catch device over an NMOS source, so the pair's current is a square wave whose duty the bias sets against a reference. At 50% duty its third harmonic peaks (the pair's second 3f0 maximum). The pair's current reaches the quad's emitters through a current transformer, whose secondaries drive a ten-section lumped delay line into the quad's bases, so the quad is steered by a copy of its own current a quarter period later and self-mixes 3f0 into 6f0. A 5-bit bias code is searched at power-up by a peak detector, a sampled comparator and a small SystemVerilog state machine.
 
 ```
 rf_in 50 ohm -> balun -> thg_pair -> quadrature -> quad -> interstage -> cascode_out -> tank -> rf_out_p/n (100 ohm)
@@ -75,10 +75,10 @@ The chain costs two thirds of the run: 24 runs of its own and one in each of the
 | cell | area (um^2) | DRC | LVS | wiring, extracted | own row, worst corner |
 |---|---|---|---|---|---|
 | `thg_pair` | 5641 | no violation | 16 devices, 9 ports match | 135.5 fF | 3f0 of 1.89 mA at slow_cold, at least 1.72 mA |
-| `quad` | 5415 | no violation | 15 devices, 8 ports match | 84.6 fF | 6f0 of 1.41 mA at slow_cold, at least 1.22 mA |
-| `cascode_out` | 9127 | no violation | 55 devices, 6 ports match | 223.0 fF | gain of 7.09 dB at slow_hot, at least 6.1 dB |
+| `quad` | 5415 | no violation | 15 devices, 8 ports match | 80.2 fF | 6f0 of 1.41 mA at slow_cold, at least 1.22 mA |
+| `cascode_out` | 9089 | no violation | 55 devices, 6 ports match | 224.5 fF | gain of 7.13 dB at slow_hot, at least 6.1 dB |
 
-The pair's eight signal and catch units stand in one row (side p ABBA, the clamp diodes at the middle, side n its mirror image, a dummy at each end), with the collector tracks crossing at the middle so that cp and cn see the same wiring. The quad's units are a cross-coupled common centroid (ABBA on `ep`, BAAB on `en`). The output stage's transconductor and cascode rows are each their own mirror image about the differential axis, with each unit on its own eighth of the degeneration strip.
+The pair's eight signal and catch units stand in one row (side p ABBA, the clamp diodes at the middle, side n its mirror image, a dummy at each end), with the collector tracks crossing at the middle so that cp and cn see the same wiring. The quad's units are a cross-coupled common centroid (ABBA on `ep`, BAAB on `en`). The output stage's transconductor and cascode rows are each their own mirror image about the differential axis, with each unit on its own eighth of the degeneration strip. The 24 GHz nets are kept short and apart: the quad's outputs run on Metal5, 0.5 um wide and 3.5 um apart, with one riser each at opposite ends (6.6 fF a side against 12.5 fF on Metal3), and the far base track of each output-stage row runs on Metal5, so b7 and b8 see 0.76 fF between them instead of 1.95 fF. The interstage is centred on this extracted load, so the `extraction` bench, which runs the core at code 15 once with the drawn cells' schematics and once extracted, finds the extracted core above its schematic at every corner (the schematic run is the one off tune).
 
 ![pair layout](doc/layout_thg_pair.png)
 ![quad layout](doc/layout_quad.png)
