@@ -300,7 +300,7 @@ The 24 GHz tracks and the interstage
 
 **Damping the interstage removed level, not tilt.** The quad drives the interstage as a current source, so away from resonance its impedance is set by its capacitance alone. About 1 kohm across it brought the loaded Q from about 9 to 5, but took 4.5 dB off 24 GHz and 2 dB off the band edges at tt. The interstage stays undamped, and its loaded Q stays near 9 against the plan's 5.
 
-**The steering moved the band's tilt.** The interstage centred with the old steering (inductors at 0.78 of their schematic-only values) gave 22 and 26 GHz at +2.6 and +8.2 dBm at tt with the new steering, because the transformer's f0 advance grows at the lower edge. At 0.88 they are +5.3 and +6.2 dBm, with +9.9 dBm at 24 GHz, and slow_hot's 26 GHz reads -6.2 dBm at code 15 (quad bench).
+**The steering moved the band's tilt.** The interstage centred with the old steering (inductors at 0.78 of their schematic-only values) gave 22 and 26 GHz at +2.6 and +8.2 dBm at tt with the new steering, because the transformer's f0 advance grows at the lower edge. At 0.88 the edges balanced at tt (+6.7 and +4.9 dBm after the search in the clean-clone run of commit 8b9a2bd), but the slow corners, whose cap_cmim is 1.1 times typical, then sat below the band. 26 GHz at slow_hot read -7.7 dBm against -7, and the extracted core lost 1.7 and 3.6 dB against its schematic at slow_cold and slow_hot, because the schematic cells, with about 15 fF less, sat nearer 24 GHz. At 0.80 the quad bench at code 15 gives slow_hot -0.8, +2.0 and -5.1 dBm at 22, 24 and 26 GHz, the extraction loss is -3.1, -1.6, +0.6 and -2.8 dB at tt, slow_cold, slow_hot and fast_cold, and tt's edges are +3.6 and +7.8 dBm, 4.2 dB apart against the plan's 2 dB. The specification's band row and the extraction row were put first.
 
 **The output stage's bench carried a 12 fF quad.** The extracted quad's collectors measure 11.8 fF differential at tt (4.2 mA an emitter node), 23.6 fF a side, and the top level adds 6 fF of route. The bench's stand-in is now 30 fF a side, which moved its band loss at tt from 6.7 to 7.0 dB.
 
