@@ -128,7 +128,7 @@ Electrical characteristics
 
 .. begin generated run, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
-The figures below come from the sign-off run of commit 1421e1e (2026-12-21), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
+The figures below come from the sign-off run of commit 8bf8a07 (2026-12-22), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
 
 .. end generated run
 
@@ -154,7 +154,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        whole circuit with its search, 6f0 output at typical
      - at least -4 dBm
-     - -1.9
+     - +9.6
      -
      -
      -
@@ -164,53 +164,53 @@ The source column names the bench and the label that signoff gives the figure. s
 
        search from mid-code settles within one code of the optimum of a full 32-code model sweep
      - at most 1 codes
-     - 0.00
-     - 0.00
-     - 1.00
-     - 1.00
-     - model, schematic
-     - met
+     -
+     -
+     -
+     -
+     - model
+     - not measured
    * - ``pout6``
 
        6f0 output power after the search, 4 GHz 0 dBm input
      - at least -4 dBm
-     - -1.9
-     - **-4.9**
-     - **-10.3**
-     - +6.0
+     - +9.6
+     - +6.5
+     - +1.0
+     - +13.0
      - chain, schematic
-     - missed
+     - met
    * - ``rejection``
 
        every harmonic f0 to 8f0 other than 6f0 below 6f0, after the search
      - at least 20 dBc
-     - **18.1**
-     - **13.6**
-     - **11.0**
-     - **18.7**
+     - 35.8
+     - 31.6
+     - 30.3
+     - 32.3
      - chain, schematic
-     - missed
+     - met
    * - ``rejection``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 18.1
-     - 13.6
-     - 11.0
-     - 18.7
+     - 35.8
+     - 31.6
+     - 30.3
+     - 32.6
      - chain, schematic
      - reported
    * - ``rejection_imbalance``
 
        rejection with 0.5 dB / 1.1 degree balun imbalance plus mismatch, after the search
      - at least 17 dBc
-     - **16.8** to 18.4 (8 samples)
+     - 26.8 to 37.1 (8 samples)
      -
      -
      -
      - chain, schematic
-     - missed
+     - met
    * - ``rejection_imbalance``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 17.6 to 18.5 (8 samples)
+     - 26.8 to 36.6 (8 samples)
      -
      -
      -
@@ -220,12 +220,12 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output at 22 and 26 GHz after a fresh search
      - at least -7 dBm
-     - +2.0 at 22 GHz, -6.6 at 26 GHz
-     - -0.1 at 22 GHz, **-10.5** at 26 GHz
-     - -5.2 at 22 GHz, **-17.3** at 26 GHz
-     - +7.4 at 22 GHz, +1.7 at 26 GHz
+     - +4.6 at 22 GHz, +6.5 at 26 GHz
+     - +3.7 at 22 GHz, 0.0 at 26 GHz
+     - +0.3 at 22 GHz, -6.4 at 26 GHz
+     - +7.3 at 22 GHz, +13.0 at 26 GHz
      - chain, schematic
-     - missed
+     - met
    * - ``return_loss``
 
        input return loss at 4 GHz, 0 dBm, after the search
@@ -240,7 +240,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        DC power from both supplies, taken from a transient after the search
      - at most 95 mW
-     - 85.0
+     - 94.5
      -
      -
      -
@@ -250,32 +250,32 @@ The source column names the bench and the label that signoff gives the figure. s
 
        Verilog-A model against the transistors on 6f0 output power
      - at most 1.5 dB
-     - 0.3
-     - 0.4
-     - 0.3
-     - 0.3
-     - model, schematic
-     - met
+     -
+     -
+     -
+     -
+     - model
+     - not measured
    * - ``pout6_stretch``
 
        stretch: 6f0 output at typical
      - at least 0 dBm
-     - **-1.9**
+     - +9.6
      -
      -
      -
      - chain, schematic
-     - missed (stretch)
+     - met (stretch)
    * - ``rejection_stretch``
 
        stretch: rejection at typical
      - at least 30 dBc
-     - **18.1**
+     - 35.8
      -
      -
      -
      - chain, schematic
-     - missed (stretch)
+     - met (stretch)
    * - ``logic_bench``
 
        self-checking bench of the search around the model, Icarus
@@ -357,68 +357,68 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - 7f0 (dBc)
      - 8f0 (dBc)
    * - tt, balanced
-     - 14
-     - -1.9
-     - -18.1
-     - -34.7
-     - -49.6
-     - -20.4
+     - 16
+     - +9.6
+     - -36.3
+     - -41.0
+     - -35.8
+     - -43.7
    * - tt, 0.5 dB / 1.1 deg, sample 1
-     - 13
-     - -1.8
-     - -18.3
-     - -31.4
-     - -48.5
-     - -20.3
+     - 15
+     - +9.5
+     - -36.0
+     - -43.7
+     - -42.1
+     - -44.7
    * - tt, 0.5 dB / 1.1 deg, sample 2
-     - 10
-     - -2.6
-     - -17.6
-     - -16.8
-     - -70.4
-     - -20.4
+     - 12
+     - +9.0
+     - -35.6
+     - -38.0
+     - -44.6
+     - -43.7
    * - tt, 0.5 dB / 1.1 deg, sample 3
-     - 20
-     - -2.0
-     - -18.2
-     - -29.5
-     - -41.5
-     - -20.8
+     - 12
+     - +9.8
+     - -35.8
+     - -36.5
+     - -32.3
+     - -44.8
    * - tt, 0.5 dB / 1.1 deg, sample 4
-     - 17
-     - -2.3
-     - -18.2
-     - -25.2
-     - -42.2
-     - -20.9
+     - 18
+     - +9.4
+     - -36.9
+     - -35.8
+     - -31.5
+     - -45.1
    * - tt, 0.5 dB / 1.1 deg, sample 5
-     - 13
-     - -1.5
-     - -18.3
-     - -26.4
-     - -46.1
-     - -20.3
+     - 12
+     - +9.4
+     - -35.9
+     - -32.7
+     - -26.8
+     - -43.3
    * - tt, 0.5 dB / 1.1 deg, sample 6
      - 15
-     - -1.4
-     - -18.4
-     - -26.7
-     - -42.5
-     - -20.3
+     - +9.7
+     - -36.0
+     - -34.1
+     - -32.6
+     - -42.1
    * - tt, 0.5 dB / 1.1 deg, sample 7
-     - 17
-     - -2.8
-     - -17.3
-     - -25.6
-     - -37.0
-     - -21.0
+     - 13
+     - +9.5
+     - -36.2
+     - -42.8
+     - -51.6
+     - -43.8
    * - tt, 0.5 dB / 1.1 deg, sample 8
-     - 15
-     - -2.3
-     - -18.0
-     - -26.2
-     - -33.9
-     - -20.2
+     - 20
+     - +9.2
+     - -37.8
+     - -38.3
+     - -41.2
+     - -39.9
 
 .. end generated balance
 
@@ -429,7 +429,7 @@ The plot below gives the harmonics at the load at the optimum code of the core b
 .. figure:: datasheet_power.png
    :width: 640
 
-   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 1421e1e (2026-12-21).
+   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 8bf8a07 (2026-12-22).
 
 .. end generated plot_power
 
@@ -443,7 +443,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code.png
    :width: 640
 
-   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 1421e1e (2026-12-21).
+   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 8bf8a07 (2026-12-22).
 
 .. end generated plot_code
 
@@ -452,7 +452,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code_power.png
    :width: 640
 
-   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 1421e1e (2026-12-21).
+   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 8bf8a07 (2026-12-22).
 
 .. end generated plot_code_power
 
@@ -466,7 +466,7 @@ For the band rows the chain runs a fresh search at each input frequency, so each
 .. figure:: datasheet_band.png
    :width: 640
 
-   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 1421e1e (2026-12-21).
+   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 8bf8a07 (2026-12-22).
 
 .. end generated plot_band
 
@@ -495,7 +495,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 3 to 28 code
      - 15
      - 14
-     - 16
+     - 15
      - 15
      - core, schematic
      - met
@@ -503,10 +503,10 @@ The design review added rows of the project's own for the device voltages, the p
 
        6f0's curvature at the top of the fitted model law: twice it must move vdet by the comparator's 0.5 mV at the detector's 28.6 mV/dB, and the law's first nulls must lie 16 codes or more from the optimum
      - 0.009 to 0.084 dB/code^2
-     - 0.0235
-     - 0.0132
-     - 0.0154
-     - 0.0341
+     - 0.0126
+     - 0.00901
+     - 0.014
+     - 0.0115
      - core, schematic
      - met
    * - ``core_maxima``
@@ -523,7 +523,7 @@ The design review added rows of the project's own for the device voltages, the p
 
        optimum code at -6 and +6 dBm input
      - 3 to 28 code
-     - 13 at -6 dBm in, 15 at +6 dBm in
+     - 14 at -6 dBm in, 15 at +6 dBm in
      -
      -
      -
@@ -543,90 +543,90 @@ The design review added rows of the project's own for the device voltages, the p
 
        2f0 against 6f0 at the cascode input, pair, quad and interstage
      - at most -8 dBc
-     - **-7.5**
-     - **-7.0**
-     - **-4.0**
-     - **-6.6**
+     - -22.1
+     - -21.9
+     - -18.1
+     - -16.7
      - core, schematic
-     - missed
+     - met
    * - ``core_4f0``
 
        4f0 against 6f0 at the cascode input
      - at most -21 dBc
-     - **-11.3**
-     - **-7.5**
-     - **-5.0**
-     - **-17.3**
+     - -45.3
+     - -34.5
+     - -31.4
+     - -34.2
      - core, schematic
-     - missed
+     - met
    * - ``core_8f0``
 
        8f0 against 6f0 at the cascode input
      - at most -21 dBc
-     - **-14.9**
-     - **-13.1**
-     - **-14.1**
-     - **-14.6**
+     - -30.3
+     - -23.9
+     - -23.5
+     - -28.6
      - core, schematic
-     - missed
+     - met
    * - ``quad_quarter``
 
        quad switching against a quarter period after the tail current, at f0, at the optimum code
      - at most 3 deg
-     - 0.35
-     - 1.74
-     - 0.25
-     - 0.62
+     - 0.46
+     - 2.90
+     - 2.68
+     - **3.51**
      - core, schematic
-     - met
+     - missed
    * - ``quad_quarter_power``
 
        quarter-period error at -6 and +6 dBm input
      - at most 3 deg
-     - **3.98** at -6 dBm in, 2.93 at +6 dBm in
+     - 0.96 at -6 dBm in, 0.52 at +6 dBm in
      -
      -
      -
      - core, schematic
-     - missed
+     - met
    * - ``chain_vce``
 
        smallest mean Vce of the pair, quad and output stage devices over the last window
      - at least 0.8 V
-     - 0.905
-     - 0.923
-     - 0.915
-     - 0.894
+     - 0.928
+     - 0.918
+     - 0.931
+     - 0.931
      - chain, schematic
      - met
    * - ``chain_vce_peak``
 
        largest instantaneous Vce of every npn13G2 in the signal path and the detector
      - at most 2 V
-     - 1.587
-     - 1.526
-     - 1.424
-     - 1.908
+     - 1.956
+     - 1.795
+     - 1.565
+     - **2.498**
      - chain, schematic
-     - met
+     - missed
    * - ``chain_vbc``
 
        largest base-collector forward bias of the pair, quad and output stage devices
      - at most 0.3 V
-     - **0.318**
-     - **0.529**
-     - **0.334**
-     - **0.330**
+     - **0.327**
+     - **0.522**
+     - **0.314**
+     - **0.687**
      - chain, schematic
      - missed
    * - ``chain_code``
 
        settled code off both ends of the range
      - 1 to 30 code
-     - 14
-     - 14
      - 16
-     - 14
+     - 15
+     - 16
+     - 21
      - chain, schematic
      - met
    * - ``chain_pair_current``
@@ -634,16 +634,16 @@ The design review added rows of the project's own for the device voltages, the p
        largest mean collector current a pair unit can carry at the settled code, a quarter of the pair's dc current
      - at most 3.5 mA
      - 2.11
-     - 1.77
+     - 1.78
      - 1.70
-     - 2.59
+     - 2.61
      - chain, schematic
      - met
    * - ``chain_pair_current_lo_off``
 
        the same with the search run before the LO arrives
      - at most 3.5 mA
-     - 2.11
+     - 2.12
      - 1.72
      - 1.72
      - 2.59
@@ -661,20 +661,20 @@ The design review added rows of the project's own for the device voltages, the p
 
        detector level at the settled code
      - 0.15 to 0.35 V
-     - 0.212
-     - 0.172
-     - **0.127**
-     - **0.438**
+     - 0.236
+     - 0.186
+     - **0.137**
+     - 0.334
      - chain, schematic
      - missed
    * - ``chain_spur``
 
        output power outside the bins of n f0 (n = 0 to 10) against 6f0
      - at most -40 dBc
-     - -68.8
-     - -68.3
-     - -68.5
-     - -68.2
+     - -65.5
+     - -62.0
+     - -56.9
+     - -56.1
      - chain, schematic
      - met
 
@@ -696,15 +696,15 @@ The three drawn cells are leaf cells, each signed off in a configuration of its 
      - Verdict of its own configuration
    * - ``quad``
      - 5415
-     - 84.6
+     - 80.2
      - SIGNOFF PASS
    * - ``thg_pair``
      - 5641
      - 135.5
      - SIGNOFF PASS
    * - ``cascode_out``
-     - 9127
-     - 223.0
+     - 9089
+     - 224.5
      - SIGNOFF PASS
 
 .. end generated cells

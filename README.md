@@ -13,60 +13,74 @@ The pair, the quad and the output stage are drawn (`layout/core.py`), and every 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-21 on commit 1421e1e, with an empty HOME, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Model figures come from the `model` bench of the same run. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
+The figures below come from the clean-clone `.ci/run` of 2026-12-22 on commit 8bf8a07, with an empty HOME, on a machine with 8 cores, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Model figures come from the `model` bench of the same run. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 6f0 output after the search (dBm) | at least -4 | -1.9 | **-4.9** | **-10.3** | +6.0 |
-| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | +2.0 / -6.6 | -0.1 / **-10.5** | -5.2 / **-17.3** | +7.4 / +1.7 |
-| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | **18.1** | **13.6** | **11.0** | **18.7** |
-| worst harmonic before the search, code 16 (dBc) | reported | 18.1 | 13.6 | 11.0 | 18.7 |
-| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | **16.8 to 18.4** |  |  |  |
+| 6f0 output after the search (dBm) | at least -4 | +9.6 | +6.5 | +1.0 | +13.0 |
+| 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | +4.6 / +6.5 | +3.7 / -0.0 | +0.3 / -6.4 | +7.3 / +13.0 |
+| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 35.8 | 31.6 | 30.3 | 32.3 |
+| worst harmonic before the search, code 16 (dBc) | reported | 35.8 | 31.6 | 30.3 | 32.6 |
+| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | 26.8 to 37.1 |  |  |  |
 | input return loss at 4 GHz (dB) | at least 10 | 14.2 |  |  |  |
-| DC power, both supplies (mW) | at most 95 (tt) | 85.0 | 66.4 | 62.5 | 117.5 |
-| settled code, and the model's optimum | within one code | 14, 14 | 14, 14 | 16, 15 | 14, 15 |
-| model 6f0 against the transistors at the settled code (dB) | at most 1.5 | 0.33 | 0.35 | 0.33 | 0.31 |
-| settled code, LO off during the search |  | 31 | 16 | 31 | 31 |
-| largest mean current a pair unit can carry, LO on / off (mA) | at most 3.5 | 2.11 / 2.11 | 1.77 / 1.72 | 1.70 / 1.72 | 2.59 / 2.59 |
-| detector level at the settled code (V) | 0.15 to 0.35 | 0.212 | 0.172 | **0.127** | **0.438** |
-| output outside the n f0 bins (dBc) | at most -40 | -68.8 | -68.3 | -68.5 | -68.2 |
-| largest forward Vbc, pair, quad and output stage (V) | at most 0.3 | **0.32** | **0.53** | **0.33** | **0.33** |
+| DC power, both supplies (mW) | at most 95 (tt) | 94.5 | 70.9 | 62.3 | 145.4 |
+| settled code | 1 to 30 | 16 | 15 | 16 | 21 |
+| settled code against the model's optimum (codes) | at most 1 | 1 | **no fit** | 1 | **no fit** |
+| model 6f0 against the transistors at the settled code (dB) | at most 1.5 | 0.04 | **no fit** | 0.33 | **no fit** |
+| largest mean current a pair unit can carry, LO on / off (mA) | at most 3.5 | 2.11 / 2.12 | 1.78 / 1.72 | 1.70 / 1.72 | 2.61 / 2.59 |
+| detector level at the settled code (V) | 0.15 to 0.35 | 0.236 | 0.186 | **0.137** | 0.334 |
+| output outside the n f0 bins (dBc) | at most -40 | -65.5 | -62.0 | -56.9 | -56.1 |
+| largest forward Vbc, pair, quad and output stage (V) | at most 0.3 | **0.33** | **0.52** | **0.31** | **0.69** |
+| largest instantaneous Vce in the chain (V) | at most 2.0 | 1.96 | 1.80 | 1.57 | **2.50** |
 
-| core sweep, no loop | limit | tt | slow_cold | slow_hot | fast_cold |
+| core and quad benches, no loop | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| optimum code, 0 dBm | 3 to 28 | 15 | 14 | 16 | 15 |
-| maxima over codes 0 to 31, 0 dBm | one | 1 | 1 | 1 | 1 |
-| curvature of the fitted law at its top (dB/code^2) | 0.009 to 0.084 | 0.024 | 0.013 | 0.015 | 0.034 |
-| optimum code / maxima at -6 and +6 dBm | 3 to 28 / one | 13 / **2** and 15 / 1 |  |  |  |
-| quarter-period error at the optimum (degrees) | at most 3 | 0.35 | 1.74 | 0.25 | 0.62 |
+| optimum code, 0 dBm | 3 to 28 | 15 | 14 | 15 | 15 |
+| curvature of the fitted law at its top (dB/code^2) | 0.009 to 0.084 | 0.0126 | 0.0090 | 0.0140 | 0.0115 |
+| 2f0 / 4f0 / 8f0 at the cascode input (dBc) | at most -8 / -21 / -21 | -22.1 / -45.3 / -30.3 | -21.9 / -34.5 / -23.9 | -18.1 / -31.4 / -23.5 | -16.7 / -34.2 / -28.6 |
+| quarter-period error at the optimum (degrees) | at most 3 | 0.46 | 2.90 | 2.68 | **3.51** |
+| steering's peak at the quad's bases, code 15 (V) | 0.15 to 0.3 | 0.191 | 0.170 | 0.158 | 0.243 |
 
-The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. The same bench also searches the fitted model's 6f0 law at each corner at -6, 0 and +6 dBm (the laws of the `make sweeps` run that `doc/sweeps/README.rst` names), read through the detector's 28.6 mV/dB with a comparator offset of +0.5 or -0.5 mV. Of these 24 cases, 20 land within one code of the law's best code. The other four are at +6 dBm, where the law is so flat (0.004 to 0.007 dB/code^2) that neighbouring codes read within 0.5 mV of each other. In those cases the search stops two codes off, at a cost of 0.01 to 0.02 dB of 6f0. The bench lists them apart as `model_case_misses` and does not count them as failures. The stock OpenROAD flow takes the search logic from `rtl/search.sv` through synthesis (`read_slang`), floorplan, placement, clock tree and routing at the slow and fast corners with a 5% derate: no routing violation, 6.39 ns of setup slack and 0.18 ns of hold slack (`flow` bench, same run).
+The quad's steering is a copy of the pair's differential current delayed through a ten-section line. At code 15 its phase errors against a quarter-period delay of that current (steering late is positive) and its primary's drop come from the `quad` bench of the same run:
 
-At typical the chain meets the specification's 6f0 row (-1.9 dBm against -4 dBm), the return loss and the DC power. The search settles within one code of the model's optimum at every corner. The model's 6f0 stays within 0.35 dB of the transistors: it is fitted from core runs at 2 ps steps, which read 6f0 about 0.25 dB under the chain, whose measured windows now run at 0.9 ps (design notes, Chain bench). Against the previous clean-clone run (commit 6234c56), whose chain ran at 2 ps throughout, 6f0 reads 0.2 to 0.3 dB higher at every corner on the same circuits, mismatch sample 7 now meets the imbalance row, and the spurs read -68 dBc instead of -61 to -67. Everything else in bold is open. The spread of 6f0 over the corners is still 16 dB. A fixed-code split of the slow_hot loss puts about 2 dB on the pair's current, 2.9 dB on the quad's conversion, 1.1 dB on the interstage and 2.4 dB on the output stage, and the HBT corner alone accounts for 3.7 dB of it (see the design notes). 4f0 limits the rejection at every corner but fast_cold. The largest mean current a pair unit can carry stays at 1.7 to 2.6 mA with the LO on or off, against 3.5 mA. At -6 dBm the extracted core shows a second maximum. The stretch rows stand at -1.9 dBm against 0 dBm and 18.1 dBc against 30 dBc at tt (both missed).
+| quad bench, code 15 | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| phase error at f0 / 3f0 / 5f0 (ps) | -2.0 / +0.7 / +0.8 | -0.7 / +1.9 / +2.5 | -0.8 / +2.0 / +2.7 | -3.6 / -0.7 / -0.8 |
+| b3/b1 of the steering (a3/a1 of the current) | 0.289 (0.289) | 0.310 (0.291) | 0.316 (0.294) | 0.272 (0.285) |
+| primary's drop, peak / at the pair's Vbc peak (mV) | 220 / 35 | 209 / 13 | 172 / 5 | 293 / 28 |
+| 6f0 at the load (dBm) | +9.3 | +6.9 | +2.0 | +12.6 |
 
-The bias DAC's steps stay within 1.05 of each other, the bias settles to 0.04 to 0.09 code 10 ns after an 8-code jump, the comparator's offset stays at 0.05 to 1.40 mV over its 8 mismatch samples against 1.5 mV, the balun's imbalance tracks its parameters within 0.03 dB and 0.2 degree on the real pair, and the detector's and comparator's window rows hold at every corner. `doc/crossings.rst` records the blocks' shortest benches at the crossing corners (run on commit 9d165ce).
+At tt the steering peaks at 0.165 and 0.230 V at -6 and +6 dBm and at 0.183 and 0.240 V at the band edges, all inside 0.15 to 0.3 V. The core sweep keeps its optimum at code 14 and 15 at -6 and +6 dBm, with one maximum at +6 dBm and a second at -6 dBm (the sweep's first null falls at code 30 and code 31 rises again). The quarter-period error is 0.96 and 0.52 degrees at -6 and +6 dBm.
+
+The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. Its cases from the fitted model's laws come from the earlier circuits' `make sweeps` run that `doc/sweeps/README.rst` names (listed as `model_sweeps`). The stock OpenROAD flow takes the search logic from `rtl/search.sv` through synthesis (`read_slang`), floorplan, placement, clock tree and routing at the slow and fast corners with a 5% derate: no routing violation, 6.39 ns of setup slack and 0.18 ns of hold slack (`flow` bench, same run).
+
+The chain meets the specification's 6f0, rejection, band, imbalance, return loss and DC power rows at every corner where they apply, on the extracted core, and both stretch rows at tt (+9.6 dBm against 0 dBm, 35.8 dBc against 30 dBc). Against the last clean-clone run of the second cut (commit 1421e1e), 6f0 rose by 11.5 dB at tt and 11.3 dB at slow_hot, and the worst harmonic went from 11 to 19 dBc to 30 to 36 dBc. Two changes made it. The quad is now steered by a delayed copy of its current, which takes 4f0 and 8f0 at the cascode input to -23 to -45 dBc, and the 24 GHz tracks were redrawn and the interstage centred on the extracted load. At tt 22 and 26 GHz read +4.6 and +6.5 dBm, 1.9 dB apart. At code 15 the quad bench reads 22 and 26 GHz 4.2 dB apart, against the plan's 2 dB, because the interstage was tuned for the slow corners' band edge (design notes, The 24 GHz tracks and the interstage).
+
+The output now spreads 12 dB over the corners, and the output stage, sized for a level 8 to 12 dB lower, compresses. That flattens the 6f0 law that the detector sees, so the search at fast_cold settles at code 21 against an optimum of 15 (0.1 dB of 6f0), the model's fit finds no maximum at slow_cold and fast_cold, the detector's window cannot hold slow_hot and fast_cold together, and fast_cold's output swing takes Vce to 2.5 V. These rows go with a reference for every tail and the output stage's current, and stand in `signoff/pending`. The pair's base-collector junction still forward-biases by 0.52 V at slow_cold.
+
+The bias DAC's steps stay within 1.04 of each other, the bias settles to 0.04 to 0.09 code 10 ns after an 8-code jump, the comparator's offset stays at 0.05 to 1.40 mV over its 8 mismatch samples against 1.5 mV, the balun's imbalance tracks its parameters within 0.05 dB and 0.2 degree on the real pair, and the comparator's window rows hold at every corner. `doc/crossings.rst` records the blocks' shortest benches at the crossing corners, run on commit 8bf8a07.
 
 ## Simulation cost
 
-The whole clean-clone run above took 236.5 CPU minutes of user time and 2.6 of system time (`/usr/bin/time` around `make test`) and 38 minutes of wall time on 8 cores, against the budget of 180 CPU minutes, so it is 59 minutes over. On a 2-core machine it would need about 120 minutes, at CI's limit. The model bench printed the CPU time of its own chain runs: 6.2 minutes at tt, 7.1 at slow_cold, 5.5 at slow_hot and 8.5 at fast_cold, against 4. The table gives each bench's run time, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores, so these times are somewhat above the CPU time.
+The whole clean-clone run above took 133.1 CPU minutes of user time and 1.6 of system time (`/usr/bin/time` around `make test`) and 22.8 minutes of wall time on 8 cores, against the budget of 180 CPU minutes. The model bench printed the CPU time of its own chain runs: 232 seconds at tt and 185 at slow_hot, against 240. Its slow_cold and fast_cold runs stopped at the fit, before their chains. The table gives each bench's run time in the same run, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores, so these times are above the CPU time.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| chain | 24 | 545 | 7960 |
-| model (DAC map, RF core, model sweep and a chain run per corner) | 16 | 522 | 2317 |
-| core | 6 | 303 | 1432 |
-| core, planted DAC fault | 4 | 277 | 927 |
-| comparator | 12 | 77 | 746 |
-| bias_step | 4 | 92 | 329 |
-| balun | 16 | 14 | 198 |
-| cascode | 4 | 41 | 142 |
-| peak | 4 | 10 | 35 |
-| dac (and its planted fault) | 8 | 4 | 18 |
-| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 15 | 78 |
+| chain | 24 | 548 | 4883 |
+| model (DAC map, RF core, model sweep and a chain run at tt and slow_hot) | 12 | 233 | 835 |
+| core | 6 | 192 | 767 |
+| core, planted DAC fault | 4 | 141 | 501 |
+| comparator | 12 | 37 | 416 |
+| quad | 8 | 32 | 175 |
+| bias_step | 4 | 45 | 168 |
+| balun | 16 | 6 | 85 |
+| extraction | 8 | 20 | 85 |
+| cascode | 4 | 24 | 72 |
+| peak | 4 | 4 | 10 |
+| dac (and its planted fault) | 8 | 3 | 11 |
+| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 7 | 40 |
 
-The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. Against the clean-clone run of commit 6234c56 (257 CPU minutes) two things changed. The core's code sweep holds each code for 3 ns instead of 4, a quarter less simulated time, with its figures within 0.05 dB and one code on slow_hot's flat top. The chain now holds its step near 0.9 ps over the two windows it measures and lets it grow to 4 ps over the search between them, which brings its 6f0 within 0.05 dB of the fine runs instead of 0.25 dB under them at about the same cost. A larger search step saves about a quarter of a chain run, but it stopped the 26 GHz run at slow_hot at a clock edge (design notes, Chain bench).
-
-The chain costs two thirds of the run: 24 runs of its own and one in each of the four model runs, of which 20 and the four run the LO through the whole search. The rows ask for all of them (four corners, two band points at each, eight mismatch samples, and the model bench's own search), and the search takes 100 ns at the specification's 100 MHz. Each of those runs evaluates about 73 PSP MOS devices (comparator 30, kit cells 22, DAC 11, pair sources 8, detector 2) and about 55 self-heated npn13G2 units of the extracted core at every Newton iteration, about 200,000 iterations at tt, and a profile puts 45% of the time in the PSP model. At 2 ps steps the cold corners took 4.1 (slow_cold) and 4.8 (fast_cold) Newton iterations a step against 3.4 at tt, at the same cost an iteration, and fast_cold's chain costs about 40% more than tt's. The LO-off runs take about half a minute each. A run's CPU time also grows with the load: the first 19 ns of the tt chain took 57 CPU seconds alone (under `perf`) and 74 beside six other runs. This stands in `signoff/pending` as `ci_cpu_budget` with its attempts.
+The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain still costs two thirds of the run: 24 runs of its own and the model bench's, each a search of 100 ns at the specification's 100 MHz. The steering network added about 130 linear elements and 20 cap_cmim instances to every core and chain run, and the new `quad` (8 runs) and `extraction` (4 corners, two core runs each) benches add about 4 CPU minutes. The second cut's last record, 236.5 CPU minutes, came from another machine, and CPU time differs between machines by two times or more, so the two totals do not compare.
 
 ## Drawn core
 
@@ -88,19 +102,18 @@ The pair's eight signal and catch units stand in one row (side p ABBA, the clamp
 
 `model/borsix.va` is a Verilog-A model of the whole block, compiled by OpenVAF. It normalises the LO at its 50 ohm port to its own amplitude, so that the Chebyshev polynomial of order n gives the nth harmonic, and scales each harmonic at the 100 ohm load by a fitted law of bias code, input power and balun imbalance. The code reaches the laws through the DAC's map to vbias - vref. 6f0 follows cos squared of the bias offset from its optimum, because it is the square of the pair's third harmonic, and its height, optimum and first null move with input power. The other harmonics are quadratics in dB of offset and input power, and the odd ones grow with the imbalance.
 
-The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. `make sweeps` fits the model the same way at the four locked corners, without the chain run, and sweeps the compiled model over the codes, input power and balun imbalance into `doc/sweeps/`, whose page gives the figures and the run that made them. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range. The planted circuit fault `tests/faults/dac_reference_short.patch` draws the DAC's reference resistor 20 um long instead of 60 um, which multiplies every code step by about 2.4. In the run above it lifted the curvature past that row at tt (0.146), fast_cold (0.140) and slow_cold (0.085), though not at slow_hot (0.060), and the row caught it.
+The `model` bench fits the model at each corner: the DAC's map at dc, the top level's RF core with the loop taken out at 13 code and power settings, and the same core with 0.5 dB and 1.1 degree of imbalance. It then sweeps all 32 codes through the compiled model and runs the chain's search once, for the distance of the settled code from the model's optimum and the model's 6f0 error at that code. `make sweeps` fits the model the same way at the four locked corners, without the chain run, and sweeps the compiled model over the codes, input power and balun imbalance into `doc/sweeps/`, whose page gives the figures and the run that made them. The core bench fits the model's 6f0 law to its own 32-code sweep and prints the law's optimum code, height and curvature per code; the row `core_curvature` holds that curvature between what the comparator can resolve and what keeps the law's first nulls outside the code range. The planted circuit fault `tests/faults/dac_reference_short.patch` draws the DAC's reference resistor 20 um long instead of 60 um, which multiplies every code step by about 2.4. In the run above it lifted the curvature past that row at tt (0.130 dB/code^2 against at most 0.084), though not at slow_cold (0.076), slow_hot (0.059) or fast_cold (0.056), and the row caught it.
 
 ## Before a release
 
 A release waits for every item in `signoff/pending`. In order of weight:
 
-- 6f0 at the slow corners and at 26 GHz, and with it the rejection. The output spreads about 16 dB over the corners, and most of the loss at slow_hot sits in the pair's current, the quad's conversion and the output stage (design notes, Output stage, balun and detector).
-- 4f0 and 8f0 at the cascode input, which set the rejection at three corners, and 2f0 there at slow_hot.
-- The output stage's band loss and its compression and peak Vce at fast_cold.
-- The pair's forward Vbc at slow_cold, and the detector level outside its window at the slow corners and at fast_cold.
-- Two maxima and the quarter-period error at -6 dBm input.
-- A code step that holds over the corners, so that the search keeps its margin at slow_hot (design notes, Bias loop).
-- The CI cost (236.5 CPU minutes against 180), and the 2 ps step of the core and model benches (0.25 dB of 6f0 against 0.1 dB).
+- A reference for every tail and the output stage's current: the output spreads 12 dB over the corners, the stage compresses at its new level, and with it the search at fast_cold, the model's fit at the cold corners, the detector's window at slow_hot and the peak Vce at fast_cold.
+- The pair's forward Vbc at slow_cold (0.52 V against 0.3 V).
+- The quarter-period error at fast_cold and the crossings (3.3 to 3.8 degrees against 3), and the second maximum at -6 dBm.
+- The output stage's band loss, and the interstage's loaded Q near 9 against the plan's 5.
+- The model sweeps and the logic bench's model cases on the present circuits.
+- The CPU time of a chain run at the cold corners, and the 2 ps step of the core and model benches.
 - The layout of the bias DAC, the detector, the comparator and the logic, the 2x2 channel floorplan and an electromagnetic model of the balun.
 
 ## Commands
