@@ -311,4 +311,4 @@ Detector window
 
 6f0 at the optimum code now spans +0.2 dBm (slow_hot) to +13.2 dBm (fast_cold), where the detector's window of 0.15 to 0.35 V holds about 9 dB of output. A capacitive divider at each follower base (25 fF from the output into 18 fF to ground, about half the old swing) puts slow_hot at 0.153 V and tt at 0.344 V. fast_cold reads 0.51 V and is listed with the spread of the tails. The detector's bench now drives each corner at its own 6f0 at the optimum instead of -4 and +3 dBm, which the core no longer gives.
 
-**The DC power crossed its limit when the output rose.** With the interstage at 0.8 the clean-clone run of commit 2cff137 read 95.6 mW at tt against 95 mW, up from 85.0 mW in the second cut. The output stage draws more current at its new swing (10.3 mA a side at its operating point, about 14 mA at the core's level plus 3 dB in its own bench). The detector's followers now run at half their bleed (0.28 mA), with their divider and replica drop scaled to keep vdet where it was (within 10 mV at every corner, ``peak`` bench), and tt reads 94.5 mW (clean-clone run of commit 8bf8a07). The output stage's current is the lasting fix and goes with the reference for every tail.
+**The DC power crossed its limit when the output rose.** With the interstage at 0.8 the clean-clone run of commit 2cff137 read 95.6 mW at tt against 95 mW, up from 85.0 mW in the second cut. The output stage draws more current at its new swing (10.3 mA a side at its operating point, about 14 mA at the core's level plus 3 dB in its own bench). The detector's followers now run at half their bleed (0.28 mA), with their divider and replica drop scaled to keep vdet near where it was (within 11 mV at every corner, ``peak`` bench), and tt reads 94.5 mW (clean-clone run of commit 8bf8a07). The output stage's current is the lasting fix and goes with the reference for every tail.
