@@ -6,13 +6,12 @@ The figures are 6f0 at the load of each and the 6f0 lost to extraction.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from borsix import measure
-from borsix.model import (F0, LO_OPEN_PEAK, ROOT, STEP_MAX, BenchError, core_subckt, drop_subckts, inline,
-                          simulate, subckt_ports)
+from borsix.model import (F0, LO_OPEN_PEAK, ROOT, STEP_MAX, BenchError, core_preamble, drop_subckts, inline,
+                          signoff_paths, simulate, subckt_ports)
 
 DRAWN = ("thg_pair", "quad", "cascode_out")
 CODE = 15
@@ -38,13 +37,9 @@ def held_deck(header, netlist, top, code=CODE, fin=F0, pin=0.0, stop=STOP):
     """The RF core at one code and input power for a fixed time, 6f0's load and outputs saved."""
     if not 0 <= code < 32:
         raise BenchError(f"code {code} is outside 0 to 31")
-    cells = subckt_ports(Path(netlist).read_text())
-    definitions, codes = core_subckt(inline(top), cells)
+    lines, codes = core_preamble(f"Borsix extraction bench: RF core at code {code}", header, netlist, top)
     amplitude = LO_OPEN_PEAK * 10 ** (pin / 20)
-    lines = [f"Borsix extraction bench: RF core at code {code}",
-             f".include {header}", f".include {netlist}",
-             drop_subckts(definitions, cells),
-             "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
+    lines += ["vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
              "* LO from 50 ohm, its available power the specification's input level",
              f"vlo lo_open 0 sin(0 {amplitude:.6g} {fin:.6g})",
              "rlo lo_open rf_in 50",
@@ -97,13 +92,10 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=F0, help="LO frequency in Hz")
     parser.add_argument("--code", type=int, default=CODE, help="held bias code")
     arguments = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+    paths = signoff_paths()
+    if paths is None:
         return 2
+    folder, header, netlist = paths
     try:
         figures = bench(folder, header, netlist, arguments.fin, arguments.code)
     except (BenchError, measure.RecordError) as error:

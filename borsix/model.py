@@ -163,16 +163,20 @@ def pwl(values, lead, slot, edge=20e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def core_deck(header, netlist, top, slots=SLOTS, imbalance=IMBALANCE):
-    """RF core at each slot's code and input power, then the first slot again with imbalance."""
+def core_preamble(title, header, netlist, top):
+    """Title, includes and the top level's RF core (the loop taken out) of a core deck, and its code nets."""
     cells = subckt_ports(Path(netlist).read_text())
     definitions, codes = core_subckt(inline(top), cells)
+    lines = [title, f".include {header}", f".include {netlist}", drop_subckts(definitions, cells)]
+    return lines, codes
+
+
+def core_deck(header, netlist, top, slots=SLOTS, imbalance=IMBALANCE):
+    """RF core at each slot's code and input power, then the first slot again with imbalance."""
+    lines, codes = core_preamble("Borsix model bench: RF core at fixed codes and input powers", header, netlist, top)
     amplitudes = [LO_OPEN_PEAK * 10 ** (pin / 20) for _, pin in slots]
     stop = LEAD + len(slots) * SLOT
-    lines = ["Borsix model bench: RF core at fixed codes and input powers",
-             f".include {header}", f".include {netlist}",
-             drop_subckts(definitions, cells),
-             ".param bal_db=0 bal_deg=0",
+    lines += [".param bal_db=0 bal_deg=0",
              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
              "* LO from 50 ohm, open-circuit peak stepped with the input power",
              f"vamplitude lo_peak 0 {pwl([f'{value:.6g}' for value in amplitudes], LEAD, SLOT)}",
@@ -372,18 +376,24 @@ def search_figures(sweep, settled, pout6_chain):
             "code_error": abs(settled - best), "err_pout6_db": abs(sweep[settled] - pout6_chain)}
 
 
+def signoff_paths():
+    """SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, or None with the missing one reported."""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="borsix.model", description=__doc__.splitlines()[0])
     parser.add_argument("--no-chain", action="store_true", help="fit and sweep the model, with no chain run")
     arguments = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    except KeyError as missing:
-        print(f"error: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+    paths = signoff_paths()
+    if paths is None:
         return 2
+    folder, header, netlist = paths
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
         figures = bench(folder, header, netlist, corner, chain=not arguments.no_chain)
     except (BenchError, law.FitError, measure.RecordError) as error:
