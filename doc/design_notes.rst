@@ -289,6 +289,8 @@ The integrating network was replaced by a current transformer in the pair's coll
 
 **A matched line missed the quarter period at fast_cold.** With the line matched (124 ohm), the transformer still advanced f0 by 5.7 ps at tt and 10 ps at fast_cold, where cap_cmim is 0.9 times typical. The zero-crossing error was 3.9 degrees at tt and 8.7 at fast_cold against 3. A longer line fixed tt and fast_cold but took slow_hot's 4f0 back to -17 to -20 dBc. Ending the line in 400 ohm, about three times its impedance, pins the phase near the odd quarter-wave points, so the line's delay moves it about a third as much. The reflection raised the steering to 0.34 V at fast_cold, so the secondary went from 24 to 32 nH. The f0 advance is then 0.5 to 3.4 ps over the corners, 4f0 at the cascode input -28 to -46 dBc and the crossing error 2.7 to 3.0 degrees at the slow and fast corners with the sections at 6.12 ps (6.05 ps gave 4.0 degrees at fast_cold, 6.3 ps 4.7 at slow_cold).
 
+**The interstage moved the quarter period.** With the interstage at 0.8 instead of 0.88 the crossing error at fast_cold rose from 2.8 to 3.5 degrees (clean-clone runs of commits 8b9a2bd and 2cff137), while slow_cold stayed at 2.9. The corners now span 6.4 degrees, so no line length holds all four under 3 degrees, and fast_cold is listed.
+
 **The steering copy and the ideal copy.** At design time a scratch deck drove the quad's bases with an ideal quarter-period copy of the pair's current at the same fundamental (never in a committed bench). On the matched network the transistors gave 6f0 of +4.9 dBm at tt against +4.3 for the ideal copy and -5.1 against -6.1 at slow_hot, with 4f0 at -34 against -43 dBc and -24 against -30 dBc, so the network costs no 6f0 and 6 to 9 dB of 4f0 against the ideal. This was not repeated on the final network.
 
 **A second maximum at -6 dBm.** With the reflecting end the tt sweep at -6 dBm has its first null at code 30 and rises again at code 31, which the maxima row counts. The matched line had one maximum there. It is listed.
