@@ -43,9 +43,11 @@ xtank rfp rfn vddt tank
 rload rfp rfn 100
 xdet rfp rfn vdet vdd 0 peak_det
 
-* sampler switch and hold
-rsw vdet vsmp 1.2k
-csmp vsmp 0 200f
+* sampler load while tracking
+* The comparator's two 0.5 pF holds, each behind an sg13_lv_nmos switch of about 1 kohm, are
+* modelled as one 1 kohm into 1 pF.
+rsw vdet vsmp 1k
+csmp vsmp 0 1p
 
 .save v(levelprobe) v(outp) v(outn) v(rfp) v(rfn) v(vdet) i(vddc) i(vtank)
 .save v(xcas.c7) v(xcas.c8) v(xcas.e7_1) v(xcas.e8_1)

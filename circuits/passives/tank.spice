@@ -15,5 +15,6 @@ rt2 t2 outn {6.2832*fres*lhalf/qind}
 kt lt1 lt2 {khalf}
 
 * tuning
-xct outp outn cap_cmim w=10.2u l=10.2u      $ 163 fF, centres the band at typical with the drawn output stage
+* 10.18u takes off half of the 1.3 fF a side that the detector's larger coupling added at tt.
+xct outp outn cap_cmim w=10.18u l=10.18u      $ 157 fF, centres the band at typical with the drawn output stage
 .ends tank
