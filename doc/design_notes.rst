@@ -314,3 +314,57 @@ Detector window
 6f0 at the optimum code now spans +0.2 dBm (slow_hot) to +13.2 dBm (fast_cold), where the detector's window of 0.15 to 0.35 V holds about 9 dB of output. A capacitive divider at each follower base (25 fF from the output into 18 fF to ground, about half the old swing) puts slow_hot at 0.153 V and tt at 0.344 V. fast_cold reads 0.51 V and is listed with the spread of the tails. The detector's bench now drives each corner at its own 6f0 at the optimum instead of -4 and +3 dBm, which the core no longer gives.
 
 **The DC power crossed its limit when the output rose.** With the interstage at 0.8 the clean-clone run of commit 2cff137 read 95.6 mW at tt against 95 mW, up from 85.0 mW in the second cut. The output stage draws more current at its new swing (10.3 mA a side at its operating point, about 14 mA at the core's level plus 3 dB in its own bench). The detector's followers now run at half their bleed (0.28 mA), with their divider and replica drop scaled to keep vdet near where it was (within 11 mV at every corner, ``peak`` bench), and tt reads 94.5 mW (clean-clone run of commit 8bf8a07). The output stage's current is the lasting fix and goes with the reference for every tail.
+
+**The followers ran square-law at slow_hot.** The divider that kept fast_cold inside the old comparator's window left slow_hot's bases with 62 mV at +0.2 dBm and 29 mV at the 26 GHz edge (-6.4 dBm), one or two thermal voltages, and vdet moved only 3.7 and 0.93 mV/dB there. The comparator now reads differences only, so we let vdet rise and gave the base swing all the headroom the followers have. At fast_cold's +13.2 dBm the peak forward Vbc plus the largest Vce is the swing plus one Vbe and the collector supply's sag, and must stay under 0.3 V plus 1.3 V. The base now takes 23 fF straight from the output (0.64 of the swing, against 0.27), and the collectors hang on four npn13G2 units that follow a divider tap, because the old resistor tap sagged 0.45 V while the followers charged the sampler's 1 pF. The bleed, which sat below its saturation voltage at every corner, is now an 8:1 mirror with vdet resting at least 70 mV above it. The detector draws 457 uA at tt instead of 607 uA. The tank's capacitor went from 10.2 to 10.18 um for the 1.3 fF a side that the coupling added, and the ``cascode`` bench's figures moved by 0.07 dB or less. The decay is now taken toward vdet at rest from the operating point, because the sampler's 1 pF keeps vdet above rest past the end of the run. Schematic figures from ``signoff sim signoff/borsix.toml peak --corner CORNER --samples 0``, with the old detector on the same bench in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - level (dBm)
+     - vdet at rest (V)
+     - vdet (V)
+     - slope (mV/dB)
+     - peak forward Vbc (V)
+     - largest Vce (V)
+     - decay (ns)
+   * - tt
+     - 9.6
+     - 0.253
+     - 0.582
+     - 44.3 (17.1)
+     - 0.02
+     - 1.25
+     - 0.13
+   * - slow_cold
+     - 5.9
+     - 0.229
+     - 0.439
+     - 28.9 (10.8)
+     - 0.08
+     - 1.09
+     - 0.11
+   * - slow_hot
+     - 0.2
+     - 0.232
+     - 0.311
+     - 13.1 (3.7)
+     - -0.30
+     - 1.20
+     - 0.06
+   * - slow_hot
+     - -6.4
+     - 0.232
+     - 0.256
+     - 4.7 (0.93)
+     -
+     -
+     -
+   * - fast_cold
+     - 13.2
+     - 0.272
+     - 0.808
+     - 68.4 (27.7)
+     - 0.28
+     - 1.28
+     - 0.31
