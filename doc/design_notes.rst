@@ -195,6 +195,18 @@ Bias loop
 
 **The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain (then at 1.25 ps steps) settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
 
+**The search followed the comparator's offset at slow_hot.** Near the optimum at slow_hot the detector moved 0.35 mV a code and the comparator's residual offset, in the search's own timing, spread by about 1 mV over mismatch samples. At 26 GHz all eight fixed-seed samples settled at code 1 or 31 and lost 1.4 to 7.3 dB against code 16 (``signoff sim signoff/borsix.toml chain --corner slow_hot --samples 8 --at fin=4.333333e9`` on commit 8e4301f), while the nominal sample held code 16. The chain had run mismatch only at tt, and the comparator bench judged one decision after 20 ns of ``sel_a``, so neither showed it. The rows ``search_mismatch`` and ``search_mismatch_band`` now run the chain at slow_hot over 8 samples at 22, 24 and 26 GHz. The fix has three parts, each below: the comparator reads differences only, so the detector could take the whole swing its followers allow (Detector window), an input filter, and a four-stage preamplifier.
+
+**The holds now sit between vdet and the comparator.** An NMOS switch at ``vddl`` passes only 0.15 to 0.35 V, and that window was what quartered the detector's swing. Each hold capacitor now runs from vdet to a node that its switch ties to ground while the reading is taken. Once both switches are open the two nodes follow vdet together, so only the difference of the readings reaches the preamplifier, every switch opens at ground whatever vdet does, and the charge it injects no longer follows vdet. The first stage's inputs sit at ground, which leaves its drains 0.2 V and a gain near 2.3. The half-size dummy on A was trimmed to 0.6 um, which puts the nominal offset at -0.24 to -0.05 mV over the corners, slow_hot nearest zero.
+
+**The switches stored the detector's ripple.** A hold node follows vdet through its capacitor, so it carries the detector's 48 GHz sawtooth, about 20 mV peak to peak at slow_hot, and a switch that opens on its slope keeps a share of it. In a chain run at slow_hot with the comparator's nodes saved, A's pedestal read +0.44 mV against -0.05 mV on the quiet stand-in of the comparator bench. 600 ohm into 0.5 pF ahead of the holds takes the ripple down about 90 times and still settles an 8-code jump within the 10 ns of a first reading.
+
+**The latch's own offset passed three stages.** With three preamplifier stages (about 16 from the holds to the latch) two of the eight 26 GHz samples still went up against readings up to 1.4 mV lower and settled at code 31. In one of them the latch's inputs sat 7 mV towards A at the strobe, and it decided B. A scratch bench of the latch alone, its inputs driven through the coupling capacitors, read 5.4 mV rms over 8 samples at tt referred to the last stage's output. Larger input, cross-coupled or reset devices left that within 10% and a four times larger tail doubled it, so a fourth stage was added instead. Over 8 samples in the search's timing the offset is now -0.38 to +0.05 mV at every corner (``signoff sim signoff/borsix.toml comparator --corner CORNER --samples 8``), against 0.38 to 1.44 mV for the old comparator at tt on the same bench.
+
+**The bench's stand-in held the last step's reading.** With the holds, the filter and the 1.5 kohm stand-in of the old detector, the bench's vdet settled with 2.7 ns, and a 10 mV difference in the step before the judged one moved the offset by 0.5 mV either way. The detector's own output resistance at slow_hot's level is 230 ohm (a 20 uA step into vdet in a scratch copy of the peak bench), and with a 250 ohm stand-in the same history moves the offset by 0.02 mV. The bench now runs a step whose readings differ by 10 mV before the step it judges.
+
+The holds' thermal noise is not in any transient run. kT/C on each 0.5 pF hold is 0.10 mV rms at 85 C, 0.14 mV on the difference of two readings, which is of the order of the offsets above.
+
 **Larger code steps broke two rows.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature is 0.023 dB a code squared at tt and 0.012 at slow_cold, so those two readings differ by about 0.07 dB, 2 mV at the detector's design slope but only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. While the comparator still drifted (the note above), the search missed the model's optimum by 2 to 17 codes, and larger steps looked necessary. We tried a reference resistor of 42 um instead of 60 um, with the vbias leg's top resistor at 10 um instead of 11 um to keep the optimum at code 15 (clean-clone run of commit 35f862c). The step became 7.6 to 8.1 mV at tt, and the search settled within one code of the model's optimum at every corner. But the step follows the corner the wrong way, 9.1 to 9.7 mV at fast_cold against 5.9 to 6.2 mV at slow_hot, so at fast_cold the code range reached past both nulls of the 6f0 law and the core sweep showed three maxima (row ``core_maxima``), and at tt the bias residual 10 ns after an 8-code jump rose to 0.125 code (row ``bias_settling``, 0.1). Both rows had been met, so the DAC went back to 60 um and 11 um. With the settled comparator the 5.7 mV steps land within one code of the model's optimum too: the model bench gave 0 codes at tt and slow_cold and 1 at slow_hot and fast_cold (``signoff sim signoff/borsix.toml model --corner C`` on commit 42c9a84). The margin at slow_hot is small, because a 0.3 mV difference is below the comparator's 0.5 mV design resolution. A step that holds within about 20% over the corners, near 7 mV, would give the search its margin without the extra maxima. The reference current follows vdd less a Vgs over the reference resistor, so a reference that takes out the supply and the NMOS threshold is the next step.
 
 **The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector (``Timestep too small``), with KLU, with abstol 1e-10 and with the default solver alike. With 100 Mohm from every node to ground (``rshunt``) the same run passed 65 ns and stopped at 95 ns instead, and neither gmin 1e-11 nor a Newton limit of 50 moved that point. KLU also stopped the slow_cold run at 95 ns. A 2 ps ceiling with the shunts ran through at slow_hot, as 2 ps had in every run of the last three clean-clone runs, so the chain keeps 2 ps, the default solver and the shunts, which move 6f0 by 0.002 dB. The cause at 1.25 ps is not traced, and the 0.25 dB that 2 ps costs stands in ``signoff/pending``.
