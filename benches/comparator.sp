@@ -43,10 +43,10 @@ xload dout_n dout vddl 0 sg13g2_inv_1
 set num_threads=1
 save v(dout) v(xdut.strobe_n) v(vdet)
 
-* offset by bisection on the second reading's step, from +-5 mV to 20 uV
-set low = -5e-3
-set high = 5e-3
-repeat 9
+* offset by bisection on the second reading's step, from +-2.5 mV to 20 uV
+set low = -2.5e-3
+set high = 2.5e-3
+repeat 8
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter vsecond dc = $middle

@@ -66,24 +66,32 @@ step ratio, largest over smallest   at most 1.5   1.023      1.049         1.024
 Peak detector (``peak``)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
+These runs, and the comparator's below, used the circuits of commit 3686952, after the comparator began to read differences and the detector took the followers' whole swing. The window rows are the new ones.
+
 ==============================  ==============  ==============  ==============  ==============  ==============
 figure                          row             slow_cold       fast_hot_low    passives_fast   passives_slow 
 ==============================  ==============  ==============  ==============  ==============  ==============
 corner's own 6f0 level (dBm)                    +5.9            +0.2            +9.6            +9.6          
-vdet at that level (V)          0.15 to 0.35    0.178           **0.135**       0.225           0.244         
-largest follower Vce (V)        at most 1.3     1.212           1.140           1.242           1.186         
-decay time constant (ns)        at most 0.5     0.127           0.074           0.113           0.157         
+vdet at that level (V)          0.2 to 0.85     0.439           0.316           0.550           0.611         
+slope at that level (mV/dB)     at least 10     28.9            12.9            40.9            47.4          
+slope at -6.4 dBm (mV/dB)                                       4.56                                          
+largest follower Vce (V)        at most 1.3     1.094           1.212           1.238           1.256         
+follower forward Vbc (V)        at most 0.3     0.08            -0.32           0.02            0.03          
+follower reverse Vbe (V)        at most 1.0     -0.35           -0.51           -0.07           0.05          
+decay time constant (ns)        at most 0.5     0.107           0.044           0.102           0.166         
 ==============================  ==============  ==============  ==============  ==============  ==============
 
 Comparator (``comparator``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The offset is read in the search's own timing, after a step whose readings differ by 10 mV.
+
 ===============================  ==============  ==============  ==============  ==============  ==============
 figure                           row             slow_cold       fast_hot_low    passives_fast   passives_slow 
 ===============================  ==============  ==============  ==============  ==============  ==============
-decision time for 0.5 mV (ns)    at most 2       1.80            1.53            1.76            1.30          
+decision time for 0.5 mV (ns)    at most 2       1.01            0.95            1.07            0.77          
 wrong 0.5 mV decisions           0               0               0               0               0             
-offset with no mismatch (mV)                     0.083           0.015           0.034           0.005         
+offset with no mismatch (mV)                     -0.107          -0.186          -0.205          -0.127        
 ===============================  ==============  ==============  ==============  ==============  ==============
 
 Output stage (``cascode`` and ``cascode_cell``)
@@ -160,9 +168,9 @@ The DAC, the comparator, the balun, the drawn cells' own rows and the core's har
 2. The quarter-period error is 3.3 to 3.8 degrees at fast_hot_low and passives_slow, where cap_cmim is at its fast or slow end against the opposite HBT corner (``crossing_quad_quarter``).
 3. At -6 dBm passives_slow shows three maxima over the codes, as tt shows two (``crossing_core_input_power``).
 4. Bias settling leaves 0.106 code at passives_slow against 0.1 code, while vbias alone settles to 0.018 code (``crossing_bias_step_passives_slow``).
-5. The detector reads 0.135 V at fast_hot_low. The bench takes slow_hot's output level (+0.2 dBm) for every hot corner, while the core at fast_hot_low gives +9.6 dBm, so this point understates the detector's level there (``crossing_peak_level``).
+The detector's old finding at fast_hot_low (0.135 V against 0.15 V) is gone with the new detector, which reads 0.316 V there at the same +0.2 dBm.
 
 CPU time
 --------
 
-The whole ``make crossings`` took 1252 CPU seconds (21 CPU minutes) and 11 minutes of wall time on 8 cores, while a sign-off run and two chain runs shared the machine. Of this, the 36 short runs took 463 CPU seconds, and the two ``core`` runs (three sweeps each) 789.
+The peak and comparator runs of commit 3686952 took 320 CPU seconds on 8 cores (``python3 benches/crossings.py --benches peak,comparator``), while a sign-off run shared the machine. The whole ``make crossings`` on commit 8bf8a07 took 1252 CPU seconds (21 CPU minutes) and 11 minutes of wall time on 8 cores, while a sign-off run and two chain runs shared the machine. Of this, the 36 short runs took 463 CPU seconds, and the two ``core`` runs (three sweeps each) 789.

@@ -195,7 +195,7 @@ Bias loop
 
 **The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain (then at 1.25 ps steps) settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
 
-**The search followed the comparator's offset at slow_hot.** Near the optimum at slow_hot the detector moved 0.35 mV a code and the comparator's residual offset, in the search's own timing, spread by about 1 mV over mismatch samples. At 26 GHz all eight fixed-seed samples settled at code 1 or 31 and lost 1.4 to 7.3 dB against code 16 (``signoff sim signoff/borsix.toml chain --corner slow_hot --samples 8 --at fin=4.333333e9`` on commit 8e4301f), while the nominal sample held code 16. The chain had run mismatch only at tt, and the comparator bench judged one decision after 20 ns of ``sel_a``, so neither showed it. The rows ``search_mismatch`` and ``search_mismatch_band`` now run the chain at slow_hot over 8 samples at 22, 24 and 26 GHz. The fix has three parts, each below: the comparator reads differences only, so the detector could take the whole swing its followers allow (Detector window), an input filter, and a four-stage preamplifier.
+**The search followed the comparator's offset at slow_hot.** Near the optimum at slow_hot the detector moved 0.35 mV a code and the comparator's residual offset, in the search's own timing, spread by about 1 mV over mismatch samples. At 26 GHz all eight fixed-seed samples settled at code 1 or 31 and lost 1.4 to 7.3 dB against code 16 (``signoff sim signoff/borsix.toml chain --corner slow_hot --samples 8 --at fin=4.333333e9`` on commit 8e4301f), while the nominal sample held code 16. The chain had run mismatch only at tt, and the comparator bench judged one decision after 20 ns of ``sel_a``, so neither showed it. The row ``search_mismatch_band`` now runs the chain at slow_hot over 8 samples at 22 and 26 GHz. The same samples at 24 GHz ran in the clean-clone run of commit 3686952 and read +0.47 to +1.47 dBm. That row was then dropped from CI, because its 8 chain runs took the whole run to 203 CPU minutes against 180. The fix has three parts, each below: the comparator reads differences only, so the detector could take the whole swing its followers allow (Detector window), an input filter, and a four-stage preamplifier.
 
 **The holds now sit between vdet and the comparator.** An NMOS switch at ``vddl`` passes only 0.15 to 0.35 V, and that window was what quartered the detector's swing. Each hold capacitor now runs from vdet to a node that its switch ties to ground while the reading is taken. Once both switches are open the two nodes follow vdet together, so only the difference of the readings reaches the preamplifier, every switch opens at ground whatever vdet does, and the charge it injects no longer follows vdet. The first stage's inputs sit at ground, which leaves its drains 0.2 V and a gain near 2.3. The half-size dummy on A was trimmed to 0.6 um, which puts the nominal offset at -0.24 to -0.05 mV over the corners, slow_hot nearest zero.
 

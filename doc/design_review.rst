@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was shown
    * - 5
      - At slow_cold and 1.14 V a transmission gate has a dead zone near 0.55 V and an NMOS-input latch sits at threshold.
      - high
-     - ``vdet`` moved to 0.15 to 0.35 V, NMOS sampling switches at ``vddl``, PMOS-input StrongARM whose input sources sit on ``vddl`` (about 0.5 V overdrive).
+     - NMOS sampling switches at ``vddl``, PMOS inputs. Since finding 42 the switches tie the holds' far ends to ground, so they see no part of ``vdet``, whose window of 0.2 to 0.85 V is now the detector's.
      - ``comparator``: rows ``comparator_window`` (0.5 mV decisions of both signs at both ends of the window) and ``comparator_resolution`` (2 ns). ``peak``: rows ``detector_low`` and ``detector_high``.
    * - 6
      - Resistive quad loads with bases tracking ``vdd`` forward-bias the quad's base-collector junctions by 0.4 to 0.6 V at the signal peaks, and the pair's Vce drops to 0.75 V at slow_cold.
@@ -100,7 +100,7 @@ The first cut was read as a whole, and the pair was characterised alone on the k
    * - 15
      - The comparator's offset was set by the latch (0.3 to 12 mV over 8 samples).
      - high
-     - A preamplifier ahead of the latch, with the preamplifier's offset stored on its coupling capacitors while both holds track the same reading.
+     - A preamplifier ahead of the latch, with its offset stored on its coupling capacitors while both holds sit at the same level; four stages since finding 42.
      - ``comparator``: ``comparator_offset`` over 8 samples.
    * - 16
      - The cascode's voltages were not checked in the chain.
@@ -156,7 +156,7 @@ The first cut was read as a whole, and the pair was characterised alone on the k
      - Nothing bounded current or level at fast_cold.
      - high
      - Sources bound the pair's current, the cascode's density holds over temperature.
-     - ``chain``: ``chain_vdet`` (0.15 to 0.35 V) at every corner; DC power printed at every corner.
+     - ``chain``: ``chain_vdet`` (0.2 to 0.85 V since finding 42) at every corner; DC power printed at every corner.
    * - R1
      - Rows that must hold on the extracted core were signed off on the schematic.
      - high
@@ -262,3 +262,8 @@ The second cut was read with its benches, rows and open items, and short runs of
      - medium
      - The network is judged by its outcome at the quad bench. A larger secondary (32 nH with its winding capacitance of 39 fF modelled) and the reflecting end cut the f0 advance to 0.5 to 3.4 ps at 4 GHz.
      - ``quad``: phase errors and drop printed; ``core_4f0``, ``core_8f0``; ``chain``: ``chain_vbc``.
+   * - 42
+     - Under mismatch at slow_hot the search follows the comparator's offset, about 1 mV rms in the search's timing against 0.35 mV a code, and all eight 26 GHz samples settle at code 1 or 31, under -7 dBm.
+     - high
+     - Holds between ``vdet`` and switches to ground behind a 0.6 kohm, 0.5 pF filter, four preamplifier stages, and the detector at 0.64 of the output swing.
+     - ``chain``: ``search_mismatch_band``. ``comparator``: ``comparator_offset`` in the search's timing. ``peak``: ``detector_slope``, ``detector_vbc``, ``detector_vbe_reverse``.
