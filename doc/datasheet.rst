@@ -121,14 +121,14 @@ Power-up and the bias search
 
 Hold ``rst_n`` low while ``vdd`` and ``vddl`` come up, apply the LO and run ``clk``, then release ``rst_n``. The search starts at code 16 and takes two clock cycles a step. In each step it holds a detector reading at code c and one at c+1, then moves c by 8, 4, 2 and 1 codes towards the larger reading. A fifth comparison keeps the better of the last two codes, and ``done`` rises within 12 cycles of the reset's release (120 ns at 100 MHz). The code does not follow temperature or input power afterwards. A new search needs a new reset.
 
-With no LO during the search the comparator's offset decides every step, and the code lands wherever that leads (code 31 at three corners and 16 at slow_cold in the run below, listed under the design rows). Release ``rst_n`` only once the LO has settled, and assert it again whenever the LO has been switched off or its level changed.
+With no LO during the search the comparator's offset decides every step, and the code lands wherever that leads (code 31 at every corner in the run below, listed under the design rows). Release ``rst_n`` only once the LO has settled, and assert it again whenever the LO has been switched off or its level changed.
 
 Electrical characteristics
 --------------------------
 
 .. begin generated run, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
-The figures below come from the sign-off run of commit 8bf8a07 (2026-12-22), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
+The figures below come from the sign-off run of commit c509fd3 (2026-12-23), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
 
 .. end generated run
 
@@ -154,7 +154,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        whole circuit with its search, 6f0 output at typical
      - at least -4 dBm
-     - +9.6
+     - +9.7
      -
      -
      -
@@ -174,7 +174,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output power after the search, 4 GHz 0 dBm input
      - at least -4 dBm
-     - +9.6
+     - +9.7
      - +6.5
      - +1.0
      - +13.0
@@ -185,9 +185,9 @@ The source column names the bench and the label that signoff gives the figure. s
        every harmonic f0 to 8f0 other than 6f0 below 6f0, after the search
      - at least 20 dBc
      - 35.8
-     - 31.6
+     - 31.7
      - 30.3
-     - 32.3
+     - 32.4
      - chain, schematic
      - met
    * - ``rejection``, before the search, at code 16 (``rej_untrimmed_dbc``)
@@ -195,14 +195,14 @@ The source column names the bench and the label that signoff gives the figure. s
      - 35.8
      - 31.6
      - 30.3
-     - 32.6
+     - 32.5
      - chain, schematic
      - reported
    * - ``rejection_imbalance``
 
        rejection with 0.5 dB / 1.1 degree balun imbalance plus mismatch, after the search
      - at least 17 dBc
-     - 26.8 to 37.1 (8 samples)
+     - 26.8 to 36.2 (8 samples)
      -
      -
      -
@@ -210,7 +210,7 @@ The source column names the bench and the label that signoff gives the figure. s
      - met
    * - ``rejection_imbalance``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 26.8 to 36.6 (8 samples)
+     - 26.8 to 36.7 (8 samples)
      -
      -
      -
@@ -220,10 +220,10 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output at 22 and 26 GHz after a fresh search
      - at least -7 dBm
-     - +4.6 at 22 GHz, +6.5 at 26 GHz
-     - +3.7 at 22 GHz, 0.0 at 26 GHz
+     - +4.7 at 22 GHz, +6.5 at 26 GHz
+     - +3.6 at 22 GHz, 0.0 at 26 GHz
      - +0.3 at 22 GHz, -6.4 at 26 GHz
-     - +7.3 at 22 GHz, +13.0 at 26 GHz
+     - +7.5 at 22 GHz, +13.0 at 26 GHz
      - chain, schematic
      - met
    * - ``return_loss``
@@ -240,7 +240,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        DC power from both supplies, taken from a transient after the search
      - at most 95 mW
-     - 94.5
+     - 94.7
      -
      -
      -
@@ -260,7 +260,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stretch: 6f0 output at typical
      - at least 0 dBm
-     - +9.6
+     - +9.7
      -
      -
      -
@@ -357,68 +357,68 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - 7f0 (dBc)
      - 8f0 (dBc)
    * - tt, balanced
-     - 16
-     - +9.6
-     - -36.3
-     - -41.0
-     - -35.8
-     - -43.7
-   * - tt, 0.5 dB / 1.1 deg, sample 1
-     - 15
-     - +9.5
-     - -36.0
-     - -43.7
-     - -42.1
-     - -44.7
-   * - tt, 0.5 dB / 1.1 deg, sample 2
-     - 12
-     - +9.0
-     - -35.6
-     - -38.0
-     - -44.6
-     - -43.7
-   * - tt, 0.5 dB / 1.1 deg, sample 3
-     - 12
-     - +9.8
-     - -35.8
-     - -36.5
-     - -32.3
-     - -44.8
-   * - tt, 0.5 dB / 1.1 deg, sample 4
-     - 18
-     - +9.4
-     - -36.9
-     - -35.8
-     - -31.5
-     - -45.1
-   * - tt, 0.5 dB / 1.1 deg, sample 5
-     - 12
-     - +9.4
-     - -35.9
-     - -32.7
-     - -26.8
-     - -43.3
-   * - tt, 0.5 dB / 1.1 deg, sample 6
      - 15
      - +9.7
+     - -36.1
+     - -41.0
+     - -35.8
+     - -44.1
+   * - tt, 0.5 dB / 1.1 deg, sample 1
+     - 16
+     - +9.5
+     - -36.1
+     - -43.6
+     - -42.0
+     - -44.6
+   * - tt, 0.5 dB / 1.1 deg, sample 2
+     - 15
+     - +9.2
      - -36.0
+     - -39.1
+     - -44.5
+     - -43.3
+   * - tt, 0.5 dB / 1.1 deg, sample 3
+     - 16
+     - +9.8
+     - -36.0
+     - -35.9
+     - -32.1
+     - -44.3
+   * - tt, 0.5 dB / 1.1 deg, sample 4
+     - 15
+     - +9.6
+     - -36.4
+     - -35.7
+     - -31.5
+     - -47.0
+   * - tt, 0.5 dB / 1.1 deg, sample 5
+     - 16
+     - +9.4
+     - -36.3
+     - -32.5
+     - -26.8
+     - -42.6
+   * - tt, 0.5 dB / 1.1 deg, sample 6
+     - 13
+     - +9.7
+     - -35.8
      - -34.1
-     - -32.6
-     - -42.1
+     - -32.4
+     - -42.6
    * - tt, 0.5 dB / 1.1 deg, sample 7
      - 13
      - +9.5
      - -36.2
-     - -42.8
-     - -51.6
-     - -43.8
+     - -42.7
+     - -51.7
+     - -43.7
    * - tt, 0.5 dB / 1.1 deg, sample 8
-     - 20
-     - +9.2
-     - -37.8
-     - -38.3
-     - -41.2
-     - -39.9
+     - 16
+     - +9.7
+     - -36.2
+     - -38.1
+     - -40.3
+     - -42.6
 
 .. end generated balance
 
@@ -429,7 +429,7 @@ The plot below gives the harmonics at the load at the optimum code of the core b
 .. figure:: datasheet_power.png
    :width: 640
 
-   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 8bf8a07 (2026-12-22).
+   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit c509fd3 (2026-12-23).
 
 .. end generated plot_power
 
@@ -443,7 +443,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code.png
    :width: 640
 
-   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 8bf8a07 (2026-12-22).
+   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit c509fd3 (2026-12-23).
 
 .. end generated plot_code
 
@@ -452,7 +452,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code_power.png
    :width: 640
 
-   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 8bf8a07 (2026-12-22).
+   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit c509fd3 (2026-12-23).
 
 .. end generated plot_code_power
 
@@ -461,12 +461,14 @@ Band
 
 For the band rows the chain runs a fresh search at each input frequency, so each point below is the output after its own search.
 
+The band edges are also run at slow_hot, where the detector's slope is lowest, over 8 fixed-seed mismatch samples (row ``search_mismatch_band``). There the search settles at codes 12 to 18, and 6f0 reads -0.3 to +0.7 dBm at 22 GHz and -6.7 to -5.9 dBm at 26 GHz, never more than 0.05 dB under the same sample's level at code 16.
+
 .. begin generated plot_band, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
 .. figure:: datasheet_band.png
    :width: 640
 
-   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 8bf8a07 (2026-12-22).
+   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit c509fd3 (2026-12-23).
 
 .. end generated plot_band
 
@@ -496,19 +498,19 @@ The design review added rows of the project's own for the device voltages, the p
      - 15
      - 14
      - 15
-     - 15
+     - 17
      - core, schematic
      - met
    * - ``core_curvature``
 
-       6f0's curvature at the top of the fitted model law: twice it must move vdet by the comparator's 0.5 mV at the detector's 28.6 mV/dB, and the law's first nulls must lie 16 codes or more from the optimum
+       6f0's curvature at the top of the fitted model law, with the law's first nulls 16 codes or more from the optimum; at the detector's slope at each corner's level (tt 44, slow_cold 29, slow_hot 13, fast_cold 68 mV/dB, peak bench) twice the lower bound moves vdet by 0.8, 0.5, 0.2 and 1.2 mV
      - 0.009 to 0.084 dB/code^2
      - 0.0126
-     - 0.00901
+     - **0.00899**
      - 0.014
-     - 0.0115
+     - 0.0118
      - core, schematic
-     - met
+     - missed
    * - ``core_maxima``
 
        local maxima of 6f0 at the load over codes 0 to 31, ends included
@@ -556,7 +558,7 @@ The design review added rows of the project's own for the device voltages, the p
      - -45.3
      - -34.5
      - -31.4
-     - -34.2
+     - -34.5
      - core, schematic
      - met
    * - ``core_8f0``
@@ -566,7 +568,7 @@ The design review added rows of the project's own for the device voltages, the p
      - -30.3
      - -23.9
      - -23.5
-     - -28.6
+     - -29.1
      - core, schematic
      - met
    * - ``quad_quarter``
@@ -576,14 +578,14 @@ The design review added rows of the project's own for the device voltages, the p
      - 0.46
      - 2.90
      - 2.68
-     - **3.51**
+     - **3.44**
      - core, schematic
      - missed
    * - ``quad_quarter_power``
 
        quarter-period error at -6 and +6 dBm input
      - at most 3 deg
-     - 0.96 at -6 dBm in, 0.52 at +6 dBm in
+     - 0.96 at -6 dBm in, 0.53 at +6 dBm in
      -
      -
      -
@@ -595,38 +597,38 @@ The design review added rows of the project's own for the device voltages, the p
      - at least 0.8 V
      - 0.928
      - 0.918
-     - 0.931
-     - 0.931
+     - 0.930
+     - 0.930
      - chain, schematic
      - met
    * - ``chain_vce_peak``
 
        largest instantaneous Vce of every npn13G2 in the signal path and the detector
      - at most 2 V
-     - 1.956
-     - 1.795
-     - 1.565
-     - **2.498**
+     - 1.955
+     - 1.794
+     - 1.566
+     - **2.495**
      - chain, schematic
      - missed
    * - ``chain_vbc``
 
        largest base-collector forward bias of the pair, quad and output stage devices
      - at most 0.3 V
-     - **0.327**
-     - **0.522**
-     - **0.314**
-     - **0.687**
+     - **0.329**
+     - **0.517**
+     - **0.308**
+     - **0.686**
      - chain, schematic
      - missed
    * - ``chain_code``
 
        settled code off both ends of the range
      - 1 to 30 code
-     - 16
      - 15
-     - 16
-     - 21
+     - 14
+     - 15
+     - 20
      - chain, schematic
      - met
    * - ``chain_pair_current``
@@ -634,7 +636,7 @@ The design review added rows of the project's own for the device voltages, the p
        largest mean collector current a pair unit can carry at the settled code, a quarter of the pair's dc current
      - at most 3.5 mA
      - 2.11
-     - 1.78
+     - 1.77
      - 1.70
      - 2.61
      - chain, schematic
@@ -644,7 +646,7 @@ The design review added rows of the project's own for the device voltages, the p
        the same with the search run before the LO arrives
      - at most 3.5 mA
      - 2.12
-     - 1.72
+     - 1.76
      - 1.72
      - 2.59
      - chain, schematic
@@ -652,7 +654,7 @@ The design review added rows of the project's own for the device voltages, the p
    * - ``chain_pair_current_lo_off``, settled code with the LO off (``code``)
      - reported
      - 31
-     - 16
+     - 31
      - 31
      - 31
      - chain, schematic
@@ -660,21 +662,31 @@ The design review added rows of the project's own for the device voltages, the p
    * - ``chain_vdet``
 
        detector level at the settled code
-     - 0.15 to 0.35 V
-     - 0.236
-     - 0.186
-     - **0.137**
-     - 0.334
+     - 0.2 to 0.85 V
+     - 0.595
+     - 0.469
+     - 0.326
+     - 0.846
      - chain, schematic
-     - missed
+     - met
    * - ``chain_spur``
 
        output power outside the bins of n f0 (n = 0 to 10) against 6f0
      - at most -40 dBc
-     - -65.5
-     - -62.0
-     - -56.9
-     - -56.1
+     - -61.9
+     - -65.0
+     - -60.7
+     - -57.5
+     - chain, schematic
+     - met
+   * - ``search_mismatch_band``
+
+       6f0 after a fresh search at 22 and 26 GHz, mismatch on every device
+     - at least -7 dBm
+     -
+     -
+     - -6.7 to +0.7 (16 samples)
+     -
      - chain, schematic
      - met
 

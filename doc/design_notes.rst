@@ -205,6 +205,8 @@ Bias loop
 
 **The bench's stand-in held the last step's reading.** With the holds, the filter and the 1.5 kohm stand-in of the old detector, the bench's vdet settled with 2.7 ns, and a 10 mV difference in the step before the judged one moved the offset by 0.5 mV either way. The detector's own output resistance at slow_hot's level is 230 ohm (a 20 uA step into vdet in a scratch copy of the peak bench), and with a 250 ohm stand-in the same history moves the offset by 0.02 mV. The bench now runs a step whose readings differ by 10 mV before the step it judges.
 
+In the comparator bench both switches are open at time zero, because the reset idles with ``sel_a`` low and the clock starts low, so the hold nodes float and ngspice reaches its operating point only through its transient fallback (signoff notes it). The first ``sel_a`` ties both nodes to ground 20 ns before the judged step.
+
 The holds' thermal noise is not in any transient run. kT/C on each 0.5 pF hold is 0.10 mV rms at 85 C, 0.14 mV on the difference of two readings, which is of the order of the offsets above.
 
 **Larger code steps broke two rows.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature is 0.023 dB a code squared at tt and 0.012 at slow_cold, so those two readings differ by about 0.07 dB, 2 mV at the detector's design slope but only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. While the comparator still drifted (the note above), the search missed the model's optimum by 2 to 17 codes, and larger steps looked necessary. We tried a reference resistor of 42 um instead of 60 um, with the vbias leg's top resistor at 10 um instead of 11 um to keep the optimum at code 15 (clean-clone run of commit 35f862c). The step became 7.6 to 8.1 mV at tt, and the search settled within one code of the model's optimum at every corner. But the step follows the corner the wrong way, 9.1 to 9.7 mV at fast_cold against 5.9 to 6.2 mV at slow_hot, so at fast_cold the code range reached past both nulls of the 6f0 law and the core sweep showed three maxima (row ``core_maxima``), and at tt the bias residual 10 ns after an 8-code jump rose to 0.125 code (row ``bias_settling``, 0.1). Both rows had been met, so the DAC went back to 60 um and 11 um. With the settled comparator the 5.7 mV steps land within one code of the model's optimum too: the model bench gave 0 codes at tt and slow_cold and 1 at slow_hot and fast_cold (``signoff sim signoff/borsix.toml model --corner C`` on commit 42c9a84). The margin at slow_hot is small, because a 0.3 mV difference is below the comparator's 0.5 mV design resolution. A step that holds within about 20% over the corners, near 7 mV, would give the search its margin without the extra maxima. The reference current follows vdd less a Vgs over the reference resistor, so a reference that takes out the supply and the NMOS threshold is the next step.
