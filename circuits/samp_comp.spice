@@ -3,9 +3,9 @@
 .subckt samp_comp vdet clk sel_a sel_b dout vddl vss
 
 * Switch B gate, clk or sel_a
-* B tracks through the whole sel_a cycle and the following clock-high half, so
-* both holds carry the same reading when A opens, and B's gate has no edge near
-* that moment. gate_b drives like the kit buffer's output stage on sel_a.
+* B is closed through the whole sel_a cycle and the following clock-high half, so
+* both hold nodes sit at ground when A opens, and B's gate has no edge near that
+* moment. gate_b drives like the kit buffer's output stage on sel_a.
 xnor_b gate_bn clk sel_a vddl vss samp_comp_nor
 xinv_b gate_b gate_bn vddl vss samp_comp_inv
 
@@ -29,12 +29,13 @@ xch_b vin hold_b cap_cmim w=18u l=18u
 
 * Sampling switches to ground
 * Source at ground, so the full vddl drives every corner and the injected charge does
-* not follow vdet. 1u/0.13u with 0.5 pF gives about 0.5 ns, which also filters the
-* detector's ripple.
+* not follow vdet. 1u/0.13u with 0.5 pF settles in about 0.5 ns.
 xsw_a hold_a sel_a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsw_b hold_b gate_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Half-size dummies, gates on the complements
+* Dummies, gates on the complements
+* B's is half size. A's is trimmed to 0.6u, which brings the nominal offset to
+* -0.24 to -0.05 mV over the corners, nearest zero at slow_hot.
 * sel_b rises on the edge where sel_a falls. gate_bn leads gate_b by one gate,
 * so its 10 kohm lines the dummy's edge up with the switch's.
 xdm_a hold_a sel_b hold_a vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u
@@ -55,7 +56,7 @@ xcref vref vss cap_cmim w=14u l=14u
 * First stage, inputs at ground
 * 80 uA tail. The wells sit on the common source to keep it low. The 5 kohm loads
 * hold the drains 0.15 V below the sources at the fast hot corner, which leaves
-* this stage a gain near 3.
+* this stage a gain near 2.3.
 xm1t s1 nbias vddl vddl sg13_lv_pmos w=28u l=1u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u
 xm1a p1a hold_a s1 s1 sg13_lv_pmos w=16u l=0.26u ng=4 ad=3.04p as=4.06p pd=17.52u ps=23.84u
 xm1b p1b hold_b s1 s1 sg13_lv_pmos w=16u l=0.26u ng=4 ad=3.04p as=4.06p pd=17.52u ps=23.84u
@@ -74,8 +75,9 @@ xry1a y1a vref vss rhigh w=0.5u l=74u
 xry1b y1b vref vss rhigh w=0.5u l=74u
 
 * Second to fourth stages, inputs at vref
-* 80 uA tails with 12 kohm loads. Small input pairs, so that the coupling
-* capacitors lose little to their gates; their offsets are stored anyway.
+* 96 uA tails with 10 kohm loads, which settle each offset store with about
+* 1.5 ns. Short input pairs near weak inversion, so that the coupling capacitors
+* lose little to their gates; their offsets are stored anyway.
 xm2t s2 nbias vddl vddl sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.16p pd=33.52u ps=42.72u
 xm2a p2a y1a s2 s2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.06p pd=17.52u ps=23.84u
 xm2b p2b y1b s2 s2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.06p pd=17.52u ps=23.84u
@@ -113,7 +115,9 @@ xrya y_a vref vss rhigh w=0.5u l=74u
 xryb y_b vref vss rhigh w=0.5u l=74u
 
 * StrongARM, out_a and out_b reset low while strobe_n is high
-* 16u/0.5u inputs and 4u/0.5u cascodes set most of the latch's mismatch.
+* The input pair and the cross-coupled NMOS set most of its offset, about 5 mV
+* rms at the last stage's output, which the four stages take down to about
+* 0.1 mV at the holds. Larger latch devices did not lower it.
 xmlt lat_s nbias vddl vddl sg13_lv_pmos w=18u l=1u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u
 xmia side_a y_a lat_s vddl sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u
 xmib side_b y_b lat_s vddl sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u
