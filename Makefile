@@ -7,7 +7,7 @@ BUILD := build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl model layout chain test pytest signoff cases clean crossings flow sweeps
+.PHONY: all setup rtl model layout chain test pytest signoff cases clean crossings band_mismatch flow sweeps
 
 all: chain
 
@@ -75,6 +75,10 @@ crossings: setup layout
 # search logic through the stock OpenROAD flow into build/flow, outside sign-off; about three minutes on two cores
 flow:
 	bash flow/run.sh
+
+# the search under mismatch at slow_hot at 22, 24 and 26 GHz, 8 samples each, outside sign-off; about 25 minutes on 8 cores
+band_mismatch: setup rtl layout
+	$(PYTHON) benches/band_mismatch.py --jobs 6
 
 # the model fitted at each locked corner and swept through its compiled form into doc/sweeps, outside sign-off
 sweeps: setup model layout

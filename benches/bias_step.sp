@@ -35,7 +35,10 @@ vcn cn 0 1.45
 .control
 set num_threads=1
 save v(vbias) i(vcp) i(vcn)
-tran 5p 195n 90n 5p
+* 2 ps steps: at 5 ps 3f0 read 0.6% under a 1 ps run at tt, and that error moved with small
+* changes of the DAC by as much as the row's whole limit (0.04 to 0.10 code). At 2 ps 3f0
+* reads within 0.15% of 1 ps, and the residual within 0.001 code.
+tran 2p 195n 90n 2p
 linearize
 * 3f0 of the differential current over four periods before each edge; the
 * pair's own heating moves it as much as the bias does

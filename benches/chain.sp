@@ -41,20 +41,23 @@ rload rf_out_p rf_out_n 100
 * measured windows (9 to 13 ns, and from 4 ns after done, which rises at 115 ns) run
 * near 0.9 ps, and the search between them at up to 4 ps. At 0.85 ps a 19 ns run read
 * 6f0 -1.88 dBm, between a 0.5 ps (-1.91) and a 0.25 ps (-1.84) gear run. ngspice
-* has no step ceiling that changes with time, so two 100 GHz charges in quadrature,
+* has no step ceiling that changes with time, so two 125 GHz charges in quadrature,
 * switched on 1 ns before the first window and 3 ns before the second, hold the step
 * there by their truncation error. They sit on nodes of their own and touch no net
 * of the circuit. Each corner of vbrk, 0.5 and 1 ns after a switch-on, is a
 * breakpoint, whose first-order step damps the trapezoidal ringing that the change
 * of step leaves. Without them 6f0 moved by 0.02 to 0.06 dB at the clock edge inside
 * the second window, which read as spurs of -53 to -45 dBc. Any XSPICE device lowers
-* trtol to 1, which holds the step near 2 ps everywhere; xtrtol 3 lets the search
-* step grow. At xtrtol 7 the 26 GHz run at slow_hot stopped at a clock edge (design
-* notes, Chain bench). With the LO off nothing fast moves but the logic's edges.
+* trtol to 1, which holds the step near 2 ps everywhere. xtrtol 5 lets the search step
+* grow to about 3.4 ps at tt (2.4 ps at xtrtol 3, which cost a fifth more time), and
+* the charges' 125 GHz keeps the windows near 0.85 ps at that tolerance. The
+* comparator's held differences at slow_hot moved about as far from a 0.9 ps run at
+* xtrtol 3 as at 5. At xtrtol 7 the 26 GHz run at slow_hot stopped at a clock edge
+* (design notes, Chain bench). With the LO off nothing fast moves but the logic's edges.
 .param tstep_max={lo > 0.5 ? 4p : 20p}
 .param step_on={lo > 0.5 ? 1 : 0}
-bstep_s step_s 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*sin(2*pi*100e9*time)
-bstep_c step_c 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*cos(2*pi*100e9*time)
+bstep_s step_s 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*sin(2*pi*125e9*time)
+bstep_c step_c 0 v={step_on}*(u(time-8n)*u(13.2n-time) + u(time-116n))*cos(2*pi*125e9*time)
 cstep_s step_s 0 1p
 cstep_c step_c 0 1p
 vbrk brk 0 pwl(0 0 8.5n 0 8.51n 1 117n 1 117.01n 0)
@@ -65,7 +68,7 @@ rbrk brk 0 1k
 .tran 1p 124n 0 {tstep_max}
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
 run
 write chain.raw
 .endc

@@ -28,11 +28,16 @@ xtank outp outn vdd tank
 rload outp outn 100
 xdet outp outn vdet vdd 0 peak_det
 
-* sampler load while tracking
-* The comparator's two 0.5 pF holds, each behind an sg13_lv_nmos switch of about 1 kohm, are
-* modelled as one 1 kohm into 1 pF.
-rsw vdet vsmp 1k
-csmp vsmp 0 1p
+* comparator load: its input filter and both holds with their switches closed, the
+* heaviest load vdet sees in the search, drawn with samp_comp's own devices and sizes.
+* The switches' gates sit at vddl as sel_a and B's gate drive them.
+vgsw gsw 0 {vddl}
+xrin vdet vin 0 rppd w=1u l=2.2u
+xcin vin 0 cap_cmim w=18u l=18u
+xch_a vin hold_a cap_cmim w=18u l=18u
+xch_b vin hold_b cap_cmim w=18u l=18u
+xsw_a hold_a gsw 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsw_b hold_b gsw 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .control
 set num_threads=1
@@ -81,7 +86,7 @@ set vbc_max = "$&vbc_max"
 set vber_max = "$&vber_max"
 
 * decay after the drive drops at 2 ns, from the last run
-* The end point is vdet at rest from the operating point, because the sampler's 1 pF keeps vdet
+* The end point is vdet at rest from the operating point, because the comparator's 1.5 pF keeps vdet
 * above rest until after the run ends.
 let vmark = vheld - (vheld - $vrest)*(1 - exp(-1))
 meas tran tcross when v(vdet)=$&vmark fall=1 from=2n

@@ -17,7 +17,9 @@ xqbias dbias dbias vss vss npn13G2 Nx=1
 
 * DAC reference, 16 LSB
 * Every sink is a copy of one 1u/1u unit, because narrow devices do not scale with width.
-xrdac vdd ndac vss rppd w=1u l=60u
+* 59 um sets the code step: 6f0 is flattest per code at slow_cold, where 60 um left its
+* curvature 0.1% under what the comparator resolves, and 59 um lifts it 3.5%.
+xrdac vdd ndac vss rppd w=1u l=59u
 xmdac ndac ndac vss vss sg13_lv_nmos w=1u l=1u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * binary sinks, switched at vddl

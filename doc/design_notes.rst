@@ -20,6 +20,11 @@ Chain bench
 
 **Straight-line resampling lost 0.1 dB at 7f0.** The measurement code resamples the simulator's uneven steps onto a uniform grid before the DFT. Linear interpolation between points 2 ps apart damps 28 and 32 GHz by about 0.1 dB, which the synthetic test caught at 7f0. Cubic Hermite interpolation with slopes from the neighbouring points brings every order within 0.003 dB.
 
+**The search under mismatch took the run over its CPU budget.** With the 8 mismatch samples at slow_hot at 22 and 26 GHz, the clean-clone run of commit c509fd3 took 236 CPU minutes against 180, and its chain runs alone 167 minutes of run time. A profile of the tt chain (``rusage all``) read 82245 time points, 27% of them rejected, and 3.9 Newton iterations a point, 191 of its 244 seconds in device evaluation. Two changes cut it, and the README gives the whole run's time since.
+
+- The search's step. xtrtol 5 lets the search step grow to about 3.4 ps at tt instead of 2.4 ps, and the charges that hold the windows now run at 125 GHz, which keeps the windows near 0.85 ps at that tolerance. The whole chain bench ran twice on the same circuits, 16 simulations sharing 8 cores (``signoff sim signoff/borsix.toml chain``, xtrtol 3 then 5). Every run finished and every row held in both. Where the code settled the same, 6f0 moved by 0.015 dB or less. 18 of the 36 LO runs settled a code or two apart, fast_cold's 26 GHz run at code 10 against 20, and 6f0 moved by -0.04 to +0.22 dB there, because the law is flat at its top. The tt runs took about a fifth less time. In a 26 GHz mismatch sample at slow_hot with the comparator's holds saved, the held differences that the latch judged were 0.12, -0.99, -0.41, -0.17 and -0.01 mV in a run at 0.9 ps. At xtrtol 3 they moved from those by up to 0.29 mV, at 5 by up to 0.44 mV, and each decided the same way.
+- The band's edges. The row now runs the 8 samples at 26 GHz only, where the level and the detector's slope are lowest. ``make band_mismatch`` runs the same samples at 22, 24 and 26 GHz outside sign-off, with its own configuration in ``build/band_mismatch``, and its results stand in the README.
+
 Third-harmonic pair and quad
 ----------------------------
 
@@ -195,7 +200,7 @@ Bias loop
 
 **The comparator decided against its own readings in the chain.** The chain at slow_hot went from code 24 to 28 although the reading at 25 lay 0.84 mV under the one at 24, and the model bench found the same wrong first step at tt and fast_cold. The comparator bench never saw it, because it holds ``sel_a`` high for 20 ns before the decision that it judges. In the chain the latch resets 2 ns after ``sel_a`` rises, and that edge kicks the preamplifier's outputs through the coupling capacitors. With 0.6 pF of coupling against the 12 kohm loads the kick decayed with about 8 ns, so at the edge that opens A the preamplifier's output still moved by 13 to 40 mV, and it went on moving while B was held. That drift, not the 0.7 mV between the readings, set the decision (``v(xdut.xcomparator.pre_a)`` and ``pre_b`` saved in a chain run at slow_hot). The coupling capacitors are now 10 um squares (0.15 pF), which settle with about 2 ns, and the short across their far ends is 2 um wide, because at slow_hot the 0.5 um device barely turned on at 0.45 V. At slow_cold the chain (then at 1.25 ps steps) settled at code 17 instead of 31, and 6f0 rose from -9.2 to -5.1 dBm. The latch now sees a larger share of its own mismatch: the offset over the 8 samples at tt went from 0.03 to 0.86 mV to 0.05 to 1.40 mV, against 1.5 mV.
 
-**The search followed the comparator's offset at slow_hot.** Near the optimum at slow_hot the detector moved 0.35 mV a code and the comparator's residual offset, in the search's own timing, spread by about 1 mV over mismatch samples. At 26 GHz all eight fixed-seed samples settled at code 1 or 31 and lost 1.4 to 7.3 dB against code 16 (``signoff sim signoff/borsix.toml chain --corner slow_hot --samples 8 --at fin=4.333333e9`` on commit 8e4301f), while the nominal sample held code 16. The chain had run mismatch only at tt, and the comparator bench judged one decision after 20 ns of ``sel_a``, so neither showed it. The row ``search_mismatch_band`` now runs the chain at slow_hot over 8 samples at 22 and 26 GHz. The same samples at 24 GHz ran in the clean-clone run of commit 3686952 and read +0.47 to +1.47 dBm. That row was then dropped from CI, because its 8 chain runs took the whole run to 203 CPU minutes against 180. The fix has three parts, each below: the comparator reads differences only, so the detector could take the whole swing its followers allow (Detector window), an input filter, and a four-stage preamplifier.
+**The search followed the comparator's offset at slow_hot.** Near the optimum at slow_hot the detector moved 0.35 mV a code and the comparator's residual offset, in the search's own timing, spread by about 1 mV over mismatch samples. At 26 GHz all eight fixed-seed samples settled at code 1 or 31 and lost 1.4 to 7.3 dB against code 16 (``signoff sim signoff/borsix.toml chain --corner slow_hot --samples 8 --at fin=4.333333e9`` on commit 8e4301f), while the nominal sample held code 16. The chain had run mismatch only at tt, and the comparator bench judged one decision after 20 ns of ``sel_a``, so neither showed it. The row ``search_mismatch_band`` now runs the chain at slow_hot over 8 samples at 26 GHz, and ``make band_mismatch`` runs them at 22, 24 and 26 GHz (Chain bench). The same samples at 24 GHz ran in the clean-clone run of commit 3686952 and read +0.47 to +1.47 dBm. That row was then dropped from CI, because its 8 chain runs took the whole run to 203 CPU minutes against 180. The fix has three parts, each below: the comparator reads differences only, so the detector could take the whole swing its followers allow (Detector window), an input filter, and a four-stage preamplifier.
 
 **The holds now sit between vdet and the comparator.** An NMOS switch at ``vddl`` passes only 0.15 to 0.35 V, and that window was what quartered the detector's swing. Each hold capacitor now runs from vdet to a node that its switch ties to ground while the reading is taken. Once both switches are open the two nodes follow vdet together, so only the difference of the readings reaches the preamplifier, every switch opens at ground whatever vdet does, and the charge it injects no longer follows vdet. The first stage's inputs sit at ground, which leaves its drains 0.2 V and a gain near 2.3. The half-size dummy on A was trimmed to 0.6 um, which puts the nominal offset at -0.24 to -0.05 mV over the corners, slow_hot nearest zero.
 
@@ -210,6 +215,8 @@ In the comparator bench both switches are open at time zero, because the reset i
 The holds' thermal noise is not in any transient run. kT/C on each 0.5 pF hold is 0.10 mV rms at 85 C, 0.14 mV on the difference of two readings, which is of the order of the offsets above.
 
 **Larger code steps broke two rows.** The first comparison lies between codes 16 and 17, one and a half codes from the optimum. At 5.7 mV a code the core's 6f0 curvature is 0.023 dB a code squared at tt and 0.012 at slow_cold, so those two readings differ by about 0.07 dB, 2 mV at the detector's design slope but only 0.3 mV at slow_hot, where 6f0 sits 10 dB under the detector's window. While the comparator still drifted (the note above), the search missed the model's optimum by 2 to 17 codes, and larger steps looked necessary. We tried a reference resistor of 42 um instead of 60 um, with the vbias leg's top resistor at 10 um instead of 11 um to keep the optimum at code 15 (clean-clone run of commit 35f862c). The step became 7.6 to 8.1 mV at tt, and the search settled within one code of the model's optimum at every corner. But the step follows the corner the wrong way, 9.1 to 9.7 mV at fast_cold against 5.9 to 6.2 mV at slow_hot, so at fast_cold the code range reached past both nulls of the 6f0 law and the core sweep showed three maxima (row ``core_maxima``), and at tt the bias residual 10 ns after an 8-code jump rose to 0.125 code (row ``bias_settling``, 0.1). Both rows had been met, so the DAC went back to 60 um and 11 um. With the settled comparator the 5.7 mV steps land within one code of the model's optimum too: the model bench gave 0 codes at tt and slow_cold and 1 at slow_hot and fast_cold (``signoff sim signoff/borsix.toml model --corner C`` on commit 42c9a84). The margin at slow_hot is small, because a 0.3 mV difference is below the comparator's 0.5 mV design resolution. A step that holds within about 20% over the corners, near 7 mV, would give the search its margin without the extra maxima. The reference current follows vdd less a Vgs over the reference resistor, so a reference that takes out the supply and the NMOS threshold is the next step.
+
+**The detector's slope took 6f0's curvature at slow_cold under its row.** With the detector at 0.64 of the output swing, ``core_curvature`` at slow_cold read 0.008993 dB a code squared against at least 0.009, where the old detector had read 0.009009 (``signoff sim signoff/borsix.toml core --corner slow_cold``). The detector's coupling, base feeds, hold, bleed and replica drop, and the output tank's capacitor, moved it by 0.00002 at most. The curvature per code goes with the square of the code step, so the DAC's reference resistor went from 60 to 59 um, and slow_cold reads 0.009315. The first try of 59 um had taken ``bias_settling`` at tt from 0.040 to 0.100 code, against 0.1, and 59.5 um to 0.129. That bench read 3f0 with 5 ps steps, and at tt its final 3f0 lay 0.6% under a 1 ps run, which is about the row's whole limit. At 2 ps 3f0 reads within 0.15% of 1 ps, and the residual at tt reads 0.062 code at 60 um and at 59 um (0.0616 and 0.0619 at 1 ps), so the 0.100 was the step's error, not the DAC's. The bench now steps at 2 ps. Runs: the bias_step bench's tt deck rerun by hand at 5, 2 and 1 ps with each resistor.
 
 **The 1.25 ps chain stopped at slow_hot.** At the clock edge at 65 ns ngspice cut the step to zero on a quad collector (``Timestep too small``), with KLU, with abstol 1e-10 and with the default solver alike. With 100 Mohm from every node to ground (``rshunt``) the same run passed 65 ns and stopped at 95 ns instead, and neither gmin 1e-11 nor a Newton limit of 50 moved that point. KLU also stopped the slow_cold run at 95 ns. A 2 ps ceiling with the shunts ran through at slow_hot, as 2 ps had in every run of the last three clean-clone runs, so the chain keeps 2 ps, the default solver and the shunts, which move 6f0 by 0.002 dB. The cause at 1.25 ps is not traced, and the 0.25 dB that 2 ps costs stands in ``signoff/pending``.
 
@@ -329,7 +336,7 @@ Detector window
 
 **The DC power crossed its limit when the output rose.** With the interstage at 0.8 the clean-clone run of commit 2cff137 read 95.6 mW at tt against 95 mW, up from 85.0 mW in the second cut. The output stage draws more current at its new swing (10.3 mA a side at its operating point, about 14 mA at the core's level plus 3 dB in its own bench). The detector's followers now run at half their bleed (0.28 mA), with their divider and replica drop scaled to keep vdet near where it was (within 11 mV at every corner, ``peak`` bench), and tt reads 94.5 mW (clean-clone run of commit 8bf8a07). The output stage's current is the lasting fix and goes with the reference for every tail.
 
-**The followers ran square-law at slow_hot.** The divider that kept fast_cold inside the old comparator's window left slow_hot's bases with 62 mV at +0.2 dBm and 29 mV at the 26 GHz edge (-6.4 dBm), one or two thermal voltages, and vdet moved only 3.7 and 0.93 mV/dB there. The comparator now reads differences only, so we let vdet rise and gave the base swing all the headroom the followers have. At fast_cold's +13.2 dBm the peak forward Vbc plus the largest Vce is the swing plus one Vbe and the collector supply's sag, and must stay under 0.3 V plus 1.3 V. The base now takes 23 fF straight from the output (0.64 of the swing, against 0.27), and the collectors hang on four npn13G2 units that follow a divider tap, because the old resistor tap sagged 0.45 V while the followers charged the sampler's 1 pF. The bleed, which sat below its saturation voltage at every corner, is now an 8:1 mirror with vdet resting at least 70 mV above it. The detector draws 457 uA at tt instead of 607 uA. The tank's capacitor went from 10.2 to 10.18 um for the 1.3 fF a side that the coupling added, and the ``cascode`` bench's figures moved by 0.07 dB or less. The decay is now taken toward vdet at rest from the operating point, because the sampler's 1 pF keeps vdet above rest past the end of the run. Schematic figures from ``signoff sim signoff/borsix.toml peak --corner CORNER --samples 0``, with the old detector on the same bench in brackets:
+**The followers ran square-law at slow_hot.** The divider that kept fast_cold inside the old comparator's window left slow_hot's bases with 62 mV at +0.2 dBm and 29 mV at the 26 GHz edge (-6.4 dBm), one or two thermal voltages, and vdet moved only 3.7 and 0.93 mV/dB there. The comparator now reads differences only, so we let vdet rise and gave the base swing all the headroom the followers have. At fast_cold's +13.2 dBm the peak forward Vbc plus the largest Vce is the swing plus one Vbe and the collector supply's sag, and must stay under 0.3 V plus 1.3 V. The base now takes 23 fF straight from the output (0.64 of the swing, against 0.27), and the collectors hang on four npn13G2 units that follow a divider tap, because the old resistor tap sagged 0.45 V while the followers charged the sampler's 1 pF. The bleed, which sat below its saturation voltage at every corner, is now an 8:1 mirror with vdet resting at least 70 mV above it. The detector draws 457 uA at tt instead of 607 uA. The tank's capacitor went from 10.2 to 10.18 um for the 1.3 fF a side that the coupling added, and the ``cascode`` bench's figures moved by 0.07 dB or less. The decay is now taken toward vdet at rest from the operating point, because the sampler's 1 pF keeps vdet above rest past the end of the run. The ``peak`` and ``cascode`` benches first loaded vdet with 1 kohm into 1 pF, a stand-in of the comparator's first cut. They now load it with the final comparator's input filter and both holds with their switches closed, built from its own devices. With that load slow_hot's slope reads 12.6 mV/dB instead of 13.1, and fast_cold's vdet 0.802 V instead of 0.808 (``signoff sim signoff/borsix.toml peak``). Schematic figures from ``signoff sim signoff/borsix.toml peak --corner CORNER --samples 0``, with the old detector on the same bench in brackets:
 
 .. list-table::
    :header-rows: 1
