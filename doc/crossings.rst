@@ -134,10 +134,12 @@ input return loss (dB)                    16.8            12.1            13.6  
 Bias settling (``bias_step``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+These were run again on the DAC with its 59 um reference and the bench at 2 ps steps (``python3 benches/crossings.py --benches bias_step`` on the working tree that follows commit c2f73eb, 320 CPU seconds on 8 cores). With 5 ps steps and the 60 um reference, on commit 8bf8a07, passives_slow read 0.106 code, slow_cold 0.058, fast_hot_low 0.084 and passives_fast 0.032; the 5 ps step's own error was about the row's limit (design notes, Bias loop).
+
 ====================================  ==============  ==============  ==============  ==============  ==============
 figure                                row             slow_cold       fast_hot_low    passives_fast   passives_slow 
 ====================================  ==============  ==============  ==============  ==============  ==============
-residual of the pair's 3f0 (codes)    at most 0.1     0.058           0.084           0.032           **0.106**     
+residual of the pair's 3f0 (codes)    at most 0.1     0.054           0.079           0.053           0.071         
 residual of vbias alone (codes)                       0.019           0.022           0.025           0.018         
 ====================================  ==============  ==============  ==============  ==============  ==============
 
