@@ -4,7 +4,7 @@
 
 * follower collector supply
 * We feed the collectors from an emitter follower on a divider tap. A plain resistor tap sagged
-* 0.45 V at fast_cold while the followers charged vdet and the sampler's 1 pF.
+* 0.45 V at fast_cold while the followers charged vdet and the comparator's load.
 xrs1 vdd vrefc vss rppd w=0.5u l=18u      $ 9.1 kohm, puts fast_cold's Vce at rest at 1.28 V
 xrs2 vrefc vss vss rppd w=0.5u l=200u     $ 101 kohm, 22 uA in the divider
 xcrefc vrefc vss cap_cmim w=20u l=20u     $ 0.6 pF, holds the tap
@@ -43,14 +43,17 @@ xq11 vcf b11 vdet vss npn13G2 Nx=1
 xq12 vcf b12 vdet vss npn13G2 Nx=1
 
 * hold capacitor
-* The sampler's 1 pF holds the level. This one only smooths the 48 GHz ripple and is kept small
-* so that vdet can fall quickly.
+* The comparator's input filter and holds carry the level. This one only smooths the 48 GHz
+* ripple and is kept small so that vdet can fall quickly.
 xchold vdet vss cap_cmim w=5u l=5u        $ 38 fF
 
 * bleed current source
 xrnref vdd gbleed vss rppd w=1u l=250u    $ about 33 uA reference
 xmnref gbleed gbleed vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=2.6p pd=11.67u ps=17.66u $ low overdrive
-xmnbleed vdet gbleed vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ad=13.6p as=14.5p pd=93.4u ps=99.4u $ 8:1 mirror, 0.25 mA at tt, decay 0.31 ns at fast_cold
+xmnbleed vdet gbleed vss vss sg13_lv_nmos w=90u l=0.5u ng=18 ad=15.3p as=16.2p pd=105.1u ps=111.8u $ 9:1 mirror, 0.30 mA at tt
+* 9:1 rather than 8:1, because the comparator's filter and holds on vdet took the decay at
+* fast_cold to 0.55 ns at 8:1; 9:1 gives 0.46 ns. At 10:1 (0.38 ns) one mismatch sample at
+* slow_hot found no operating point, and tt's DC power came within 0.15 mW of its limit.
 
 * wire loads, 0.2 fF/um on Metal3 over the estimated route lengths
 cwoutp outp vss 4f

@@ -57,28 +57,30 @@ Bold figures miss their row. A row marked "(tt row)" is held at typical by the s
 Bias DAC (``dac``)
 ~~~~~~~~~~~~~~~~~~
 
+Run again on commit 6bb68db, with the reference at 59 um (17 CPU seconds on 8 cores); at 60 um, on commit 8bf8a07, the ratios read 1.023, 1.049, 1.024 and 1.056.
+
 ==================================  ============  =========  ============  =============  =============
 figure                              row           slow_cold  fast_hot_low  passives_fast  passives_slow
 ==================================  ============  =========  ============  =============  =============
-step ratio, largest over smallest   at most 1.5   1.023      1.049         1.024          1.056
+step ratio, largest over smallest   at most 1.5   1.024      1.052         1.026          1.059
 ==================================  ============  =========  ============  =============  =============
 
 Peak detector (``peak``)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These runs, and the comparator's below, used the circuits of commit 3686952, after the comparator began to read differences and the detector took the followers' whole swing. The window rows are the new ones.
+These runs used the circuits of commit 6bb68db, whose bench loads vdet with the comparator's input filter and both holds (130 CPU seconds for these and the output stage's runs, 8 cores). The comparator's runs below used the circuits of commit 3686952, after the comparator began to read differences and the detector took the followers' whole swing. The window rows are the new ones.
 
 ==============================  ==============  ==============  ==============  ==============  ==============
 figure                          row             slow_cold       fast_hot_low    passives_fast   passives_slow 
 ==============================  ==============  ==============  ==============  ==============  ==============
 corner's own 6f0 level (dBm)                    +5.9            +0.2            +9.6            +9.6          
-vdet at that level (V)          0.2 to 0.85     0.439           0.316           0.550           0.611         
-slope at that level (mV/dB)     at least 10     28.9            12.9            40.9            47.4          
-slope at -6.4 dBm (mV/dB)                                       4.56                                          
-largest follower Vce (V)        at most 1.3     1.094           1.212           1.238           1.256         
+vdet at that level (V)          0.2 to 0.85     0.433           0.315           0.545           0.603         
+slope at that level (mV/dB)     at least 10     28.0            12.7            40.2            46.2          
+slope at -6.4 dBm (mV/dB)                                       4.51                                          
+largest follower Vce (V)        at most 1.3     1.093           1.212           1.238           1.255         
 follower forward Vbc (V)        at most 0.3     0.08            -0.32           0.02            0.03          
-follower reverse Vbe (V)        at most 1.0     -0.35           -0.51           -0.07           0.05          
-decay time constant (ns)        at most 0.5     0.107           0.044           0.102           0.166         
+follower reverse Vbe (V)        at most 1.0     -0.35           -0.51           -0.07           0.04          
+decay time constant (ns)        at most 0.5     0.109           0.049           0.163           0.174         
 ==============================  ==============  ==============  ==============  ==============  ==============
 
 Comparator (``comparator``)
@@ -97,13 +99,15 @@ offset with no mismatch (mV)                     -0.107          -0.186         
 Output stage (``cascode`` and ``cascode_cell``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The ``cascode`` figures come from commit 6bb68db, with the comparator's own input network on vdet; ``cascode_cell`` from commit 8bf8a07.
+
 ========================================  ==============  ==============  ==============  ==============  ==============
 figure                                    row             slow_cold       fast_hot_low    passives_fast   passives_slow 
 ========================================  ==============  ==============  ==============  ==============  ==============
 drive level at the cascode input (dBV)                    -5.2            -10.7           -2.0            -2.0          
-band loss at 22 and 26 GHz (dB)           at most 3.5     **6.01**        **8.51**        **7.04**        **5.98**      
-gain compression at that drive (dB)       at most 0.5     **2.31**        **0.61**        **3.60**        **3.40**      
-largest instantaneous Vce (V)             at most 2.0     1.85            1.69            **2.00**        **2.15**      
+band loss at 22 and 26 GHz (dB)           at most 3.5     **6.00**        **8.50**        **7.02**        **5.99**      
+gain compression at that drive (dB)       at most 0.5     **2.31**        **0.61**        **3.60**        **3.39**      
+largest instantaneous Vce (V)             at most 2.0     1.85            1.69            **2.00**        **2.14**      
 smallest mean Vce (V)                     at least 0.8    0.91            1.00            1.00            1.02          
 largest mean Vce (V)                      at most 1.5     1.40            1.32            1.43            1.38          
 output at that drive (dBm)                                +7.8            +5.9            +10.0           +11.7         
@@ -134,7 +138,7 @@ input return loss (dB)                    16.8            12.1            13.6  
 Bias settling (``bias_step``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These were run again on the DAC with its 59 um reference and the bench at 2 ps steps (``python3 benches/crossings.py --benches bias_step`` on the working tree that follows commit c2f73eb, 320 CPU seconds on 8 cores). With 5 ps steps and the 60 um reference, on commit 8bf8a07, passives_slow read 0.106 code, slow_cold 0.058, fast_hot_low 0.084 and passives_fast 0.032; the 5 ps step's own error was about the row's limit (design notes, Bias loop).
+These were run again on the DAC with its 59 um reference and the bench at 2 ps steps (``python3 benches/crossings.py --benches bias_step`` on commit 6bb68db, 320 CPU seconds on 8 cores). With 5 ps steps and the 60 um reference, on commit 8bf8a07, passives_slow read 0.106 code, slow_cold 0.058, fast_hot_low 0.084 and passives_fast 0.032; the 5 ps step's own error was about the row's limit (design notes, Bias loop).
 
 ====================================  ==============  ==============  ==============  ==============  ==============
 figure                                row             slow_cold       fast_hot_low    passives_fast   passives_slow 
@@ -166,13 +170,14 @@ Findings
 
 The DAC, the comparator, the balun, the drawn cells' own rows and the core's harmonics hold at every crossing. With the delay-line steering the core's 2f0, 4f0 and 8f0 now meet their rows at both crossings where it ran, where the integrating steering missed all three. The misses are listed below, each with its row in ``signoff/pending``.
 
-1. The output stage misses its band loss at every crossing (6.0 to 8.5 dB against 3.5 dB), as at the sign-off corners, and compresses by 0.6 to 3.6 dB at the core's level plus 3 dB, with peak Vce at 2.00 and 2.15 V at the passives crossings (``crossing_cascode_band``, ``crossing_cascode_compression``).
+1. The output stage misses its band loss at every crossing (6.0 to 8.5 dB against 3.5 dB), as at the sign-off corners, and compresses by 0.6 to 3.6 dB at the core's level plus 3 dB, with peak Vce at 2.00 and 2.14 V at the passives crossings (``crossing_cascode_band``, ``crossing_cascode_compression``).
 2. The quarter-period error is 3.3 to 3.8 degrees at fast_hot_low and passives_slow, where cap_cmim is at its fast or slow end against the opposite HBT corner (``crossing_quad_quarter``).
 3. At -6 dBm passives_slow shows three maxima over the codes, as tt shows two (``crossing_core_input_power``).
-4. Bias settling leaves 0.106 code at passives_slow against 0.1 code, while vbias alone settles to 0.018 code (``crossing_bias_step_passives_slow``).
+
+Bias settling at passives_slow, 0.106 code against 0.1 on commit 8bf8a07, reads 0.071 code on the bench at 2 ps steps (commit 6bb68db), and is no longer a finding.
 The detector's old finding at fast_hot_low (0.135 V against 0.15 V) is gone with the new detector, which reads 0.316 V there at the same +0.2 dBm.
 
 CPU time
 --------
 
-The peak and comparator runs of commit 3686952 took 320 CPU seconds on 8 cores (``python3 benches/crossings.py --benches peak,comparator``), while a sign-off run shared the machine. The whole ``make crossings`` on commit 8bf8a07 took 1252 CPU seconds (21 CPU minutes) and 11 minutes of wall time on 8 cores, while a sign-off run and two chain runs shared the machine. Of this, the 36 short runs took 463 CPU seconds, and the two ``core`` runs (three sweeps each) 789.
+On commit 6bb68db the dac, peak, cascode and bias_step runs took 17, 41, 87 and 320 CPU seconds on 8 cores, while other simulations shared the machine. The peak and comparator runs of commit 3686952 took 320 CPU seconds on 8 cores (``python3 benches/crossings.py --benches peak,comparator``), while a sign-off run shared the machine. The whole ``make crossings`` on commit 8bf8a07 took 1252 CPU seconds (21 CPU minutes) and 11 minutes of wall time on 8 cores, while a sign-off run and two chain runs shared the machine. Of this, the 36 short runs took 463 CPU seconds, and the two ``core`` runs (three sweeps each) 789.

@@ -128,6 +128,7 @@ A release waits for every item in `signoff/pending`. In order of weight:
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` |
 | `make model` | compiles the behavioural model into `build/model/borsix.osdi` |
 | `make crossings` | each block's shortest bench once at the crossing corners, outside sign-off (`doc/crossings.rst`) |
+| `make band_mismatch` | the search over the same 8 mismatch samples at slow_hot at 22, 24 and 26 GHz, outside sign-off, with its own configuration in `build/band_mismatch`; 24 chain runs, six at once, about 11 minutes of wall time and 66 of run time on 8 cores |
 | `make sweeps` | the model fitted at each locked corner and swept through its compiled form over code, input power and imbalance, into `doc/sweeps/`, outside sign-off; about 8 CPU minutes |
 | `make cases` | the tests' synthetic records and the logic bench's cases from the fitted laws |
 | `make flow` | the search logic through the stock OpenROAD flow (synthesis to routing, slow and fast corners) into `build/flow`, outside sign-off |
@@ -146,7 +147,7 @@ The project needs `signoff`, the sign-off tool installed on this machine. Its la
 | `rtl/` | `search.sv`, the bias search |
 | `flow/` | `run.sh`, which runs the stock OpenROAD flow on the search logic, with its configuration, constraints and Tcl hooks |
 | `model/` | `borsix.va`, the behavioural model |
-| `benches/` | ngspice decks: the chain, the core's code sweep and one short bench for each block; `crossings.py` |
+| `benches/` | ngspice decks: the chain, the core's code sweep and one short bench for each block; `crossings.py` and `band_mismatch.py` for the runs outside sign-off |
 | `borsix/` | `measure.py`, the spectral measurement behind the chain and core benches, `law.py`, the model's laws and their fits, `model.py`, the model bench, `cost.py`, the simulation time of each bench, and `datasheet.py`, the datasheet's tables and plots from a sign-off run |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest on the measurement, model and datasheet code, with synthetic records in `tests/cases/`, and the planted faults in `tests/faults/` |
