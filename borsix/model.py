@@ -190,7 +190,9 @@ def core_deck(header, netlist, top, slots=SLOTS, imbalance=IMBALANCE):
               " bal_db={bal_db} bal_deg={bal_deg}",
               "rload rf_out_p rf_out_n 100",
               ".save v(rf_out_p) v(rf_out_n) v(xdut.vbias) v(xdut.vref)",
-              ".option method=trap reltol=1e-3",
+              # 100 Mohm from every node to ground, as in the chain: without it the operating
+              # point at slow_hot found no solution once the detector's bleed was 9:1
+              ".option method=trap reltol=1e-3 rshunt=1e8",
               f".tran 1p {stop:.6g} 0 {STEP_MAX}",
               ".control", "set num_threads=1",
               "run", "write core.raw",
