@@ -68,19 +68,19 @@ step ratio, largest over smallest   at most 1.5   1.024      1.052         1.026
 Peak detector (``peak``)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These runs used the circuits of commit 6bb68db, whose bench loads vdet with the comparator's input filter and both holds (130 CPU seconds for these and the output stage's runs, 8 cores). The comparator's runs below used the circuits of commit 3686952, after the comparator began to read differences and the detector took the followers' whole swing. The window rows are the new ones.
+These runs used the circuits of commit 5345594, with the bleed at 9:1 and the bench loading vdet with the comparator's input filter and both holds (38 CPU seconds, 8 cores). The comparator's runs below used the circuits of commit 3686952, after the comparator began to read differences and the detector took the followers' whole swing. The window rows are the new ones.
 
 ==============================  ==============  ==============  ==============  ==============  ==============
 figure                          row             slow_cold       fast_hot_low    passives_fast   passives_slow 
 ==============================  ==============  ==============  ==============  ==============  ==============
 corner's own 6f0 level (dBm)                    +5.9            +0.2            +9.6            +9.6          
-vdet at that level (V)          0.2 to 0.85     0.433           0.315           0.545           0.603         
-slope at that level (mV/dB)     at least 10     28.0            12.7            40.2            46.2          
-slope at -6.4 dBm (mV/dB)                                       4.51                                          
-largest follower Vce (V)        at most 1.3     1.093           1.212           1.238           1.255         
-follower forward Vbc (V)        at most 0.3     0.08            -0.32           0.02            0.03          
-follower reverse Vbe (V)        at most 1.0     -0.35           -0.51           -0.07           0.04          
-decay time constant (ns)        at most 0.5     0.109           0.049           0.163           0.174         
+vdet at that level (V)          0.2 to 0.85     0.428           0.309           0.537           0.597         
+slope at that level (mV/dB)     at least 10     27.8            12.6            39.8            45.9          
+slope at -6.4 dBm (mV/dB)                                       4.43                                          
+largest follower Vce (V)        at most 1.3     1.094           1.214           1.240           1.256         
+follower forward Vbc (V)        at most 0.3     0.09            -0.32           0.02            0.03          
+follower reverse Vbe (V)        at most 1.0     -0.36           -0.51           -0.08           0.04          
+decay time constant (ns)        at most 0.5     0.097           0.046           0.130           0.143         
 ==============================  ==============  ==============  ==============  ==============  ==============
 
 Comparator (``comparator``)
@@ -99,7 +99,7 @@ offset with no mismatch (mV)                     -0.107          -0.186         
 Output stage (``cascode`` and ``cascode_cell``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``cascode`` figures come from commit 6bb68db, with the comparator's own input network on vdet; ``cascode_cell`` from commit 8bf8a07.
+The ``cascode`` figures come from commit 6bb68db, with the comparator's own input network on vdet and the bleed at 8:1. Between the clean-clone runs of commits 3981e55 (8:1) and 5345594 (9:1) the bleed moved the output stage's sign-off figures by under 0.001 dB and 1 mV. ``cascode_cell`` comes from commit 8bf8a07.
 
 ========================================  ==============  ==============  ==============  ==============  ==============
 figure                                    row             slow_cold       fast_hot_low    passives_fast   passives_slow 
@@ -180,4 +180,4 @@ The detector's old finding at fast_hot_low (0.135 V against 0.15 V) is gone with
 CPU time
 --------
 
-On commit 6bb68db the dac, peak, cascode and bias_step runs took 17, 41, 87 and 320 CPU seconds on 8 cores, while other simulations shared the machine. The peak and comparator runs of commit 3686952 took 320 CPU seconds on 8 cores (``python3 benches/crossings.py --benches peak,comparator``), while a sign-off run shared the machine. The whole ``make crossings`` on commit 8bf8a07 took 1252 CPU seconds (21 CPU minutes) and 11 minutes of wall time on 8 cores, while a sign-off run and two chain runs shared the machine. Of this, the 36 short runs took 463 CPU seconds, and the two ``core`` runs (three sweeps each) 789.
+On commit 6bb68db the dac, cascode and bias_step runs took 17, 87 and 320 CPU seconds on 8 cores, and the peak runs on commit 5345594 38 CPU seconds, while other simulations shared the machine. The peak and comparator runs of commit 3686952 took 320 CPU seconds on 8 cores (``python3 benches/crossings.py --benches peak,comparator``), while a sign-off run shared the machine. The whole ``make crossings`` on commit 8bf8a07 took 1252 CPU seconds (21 CPU minutes) and 11 minutes of wall time on 8 cores, while a sign-off run and two chain runs shared the machine. Of this, the 36 short runs took 463 CPU seconds, and the two ``core`` runs (three sweeps each) 789.

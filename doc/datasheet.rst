@@ -128,7 +128,7 @@ Electrical characteristics
 
 .. begin generated run, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
-The figures below come from the sign-off run of commit c509fd3 (2026-12-23), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
+The figures below come from the sign-off run of commit 72c0bce (2026-12-23), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
 
 .. end generated run
 
@@ -154,7 +154,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        whole circuit with its search, 6f0 output at typical
      - at least -4 dBm
-     - +9.7
+     - +9.6
      -
      -
      -
@@ -174,27 +174,27 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output power after the search, 4 GHz 0 dBm input
      - at least -4 dBm
-     - +9.7
+     - +9.6
      - +6.5
      - +1.0
-     - +13.0
+     - +12.8
      - chain, schematic
      - met
    * - ``rejection``
 
        every harmonic f0 to 8f0 other than 6f0 below 6f0, after the search
      - at least 20 dBc
-     - 35.8
+     - 35.7
+     - 31.6
+     - 30.4
      - 31.7
-     - 30.3
-     - 32.4
      - chain, schematic
      - met
    * - ``rejection``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
      - 35.8
      - 31.6
-     - 30.3
+     - 30.4
      - 32.5
      - chain, schematic
      - reported
@@ -202,7 +202,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        rejection with 0.5 dB / 1.1 degree balun imbalance plus mismatch, after the search
      - at least 17 dBc
-     - 26.8 to 36.2 (8 samples)
+     - 26.8 to 36.4 (8 samples)
      -
      -
      -
@@ -210,7 +210,7 @@ The source column names the bench and the label that signoff gives the figure. s
      - met
    * - ``rejection_imbalance``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 26.8 to 36.7 (8 samples)
+     - 26.7 to 36.6 (8 samples)
      -
      -
      -
@@ -221,9 +221,9 @@ The source column names the bench and the label that signoff gives the figure. s
        6f0 output at 22 and 26 GHz after a fresh search
      - at least -7 dBm
      - +4.7 at 22 GHz, +6.5 at 26 GHz
-     - +3.6 at 22 GHz, 0.0 at 26 GHz
-     - +0.3 at 22 GHz, -6.4 at 26 GHz
-     - +7.5 at 22 GHz, +13.0 at 26 GHz
+     - +3.7 at 22 GHz, 0.0 at 26 GHz
+     - +0.3 at 22 GHz, -6.3 at 26 GHz
+     - +7.5 at 22 GHz, +13.1 at 26 GHz
      - chain, schematic
      - met
    * - ``return_loss``
@@ -240,7 +240,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        DC power from both supplies, taken from a transient after the search
      - at most 95 mW
-     - 94.7
+     - 94.8
      -
      -
      -
@@ -260,7 +260,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stretch: 6f0 output at typical
      - at least 0 dBm
-     - +9.7
+     - +9.6
      -
      -
      -
@@ -270,7 +270,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stretch: rejection at typical
      - at least 30 dBc
-     - 35.8
+     - 35.7
      -
      -
      -
@@ -358,67 +358,67 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - 8f0 (dBc)
    * - tt, balanced
      - 15
-     - +9.7
+     - +9.6
      - -36.1
      - -41.0
-     - -35.8
-     - -44.1
+     - -35.7
+     - -44.2
    * - tt, 0.5 dB / 1.1 deg, sample 1
      - 16
      - +9.5
      - -36.1
      - -43.6
      - -42.0
-     - -44.6
+     - -44.7
    * - tt, 0.5 dB / 1.1 deg, sample 2
-     - 15
-     - +9.2
-     - -36.0
-     - -39.1
-     - -44.5
-     - -43.3
-   * - tt, 0.5 dB / 1.1 deg, sample 3
      - 16
+     - +9.2
+     - -36.1
+     - -39.4
+     - -44.4
+     - -43.0
+   * - tt, 0.5 dB / 1.1 deg, sample 3
+     - 17
      - +9.8
-     - -36.0
-     - -35.9
-     - -32.1
-     - -44.3
+     - -36.1
+     - -35.7
+     - -32.0
+     - -44.1
    * - tt, 0.5 dB / 1.1 deg, sample 4
-     - 15
+     - 16
      - +9.6
      - -36.4
      - -35.7
      - -31.5
-     - -47.0
+     - -46.8
    * - tt, 0.5 dB / 1.1 deg, sample 5
-     - 16
-     - +9.4
-     - -36.3
-     - -32.5
+     - 15
+     - +9.5
+     - -36.1
+     - -32.6
      - -26.8
-     - -42.6
+     - -43.1
    * - tt, 0.5 dB / 1.1 deg, sample 6
      - 13
      - +9.7
-     - -35.8
+     - -35.7
      - -34.1
      - -32.4
-     - -42.6
-   * - tt, 0.5 dB / 1.1 deg, sample 7
-     - 13
-     - +9.5
-     - -36.2
      - -42.7
-     - -51.7
-     - -43.7
-   * - tt, 0.5 dB / 1.1 deg, sample 8
-     - 16
-     - +9.7
-     - -36.2
-     - -38.1
-     - -40.3
+   * - tt, 0.5 dB / 1.1 deg, sample 7
+     - 14
+     - +9.4
+     - -36.3
      - -42.6
+     - -52.3
+     - -43.6
+   * - tt, 0.5 dB / 1.1 deg, sample 8
+     - 17
+     - +9.7
+     - -36.4
+     - -38.2
+     - -40.3
+     - -42.4
 
 .. end generated balance
 
@@ -429,7 +429,7 @@ The plot below gives the harmonics at the load at the optimum code of the core b
 .. figure:: datasheet_power.png
    :width: 640
 
-   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit c509fd3 (2026-12-23).
+   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 72c0bce (2026-12-23).
 
 .. end generated plot_power
 
@@ -443,7 +443,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code.png
    :width: 640
 
-   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit c509fd3 (2026-12-23).
+   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 72c0bce (2026-12-23).
 
 .. end generated plot_code
 
@@ -452,7 +452,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code_power.png
    :width: 640
 
-   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit c509fd3 (2026-12-23).
+   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 72c0bce (2026-12-23).
 
 .. end generated plot_code_power
 
@@ -461,14 +461,14 @@ Band
 
 For the band rows the chain runs a fresh search at each input frequency, so each point below is the output after its own search.
 
-The band edges are also run at slow_hot, where the detector's slope is lowest, over 8 fixed-seed mismatch samples (row ``search_mismatch_band``). There the search settles at codes 12 to 18, and 6f0 reads -0.3 to +0.7 dBm at 22 GHz and -6.7 to -5.9 dBm at 26 GHz, never more than 0.05 dB under the same sample's level at code 16.
+The 26 GHz edge is also run at slow_hot, where the output level and the detector's slope are lowest, over 8 fixed-seed mismatch samples (row ``search_mismatch_band``). There the search settles at codes 11 to 18, and 6f0 reads -6.7 to -5.8 dBm, never more than 0.11 dB under the same sample's level at code 16. ``make band_mismatch`` runs the same samples at 22, 24 and 26 GHz outside sign-off; on commit 5345594, whose circuits the run above shares, they read -0.29 to +0.69, +0.48 to +1.47 and -6.72 to -5.79 dBm.
 
 .. begin generated plot_band, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
 .. figure:: datasheet_band.png
    :width: 640
 
-   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit c509fd3 (2026-12-23).
+   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 72c0bce (2026-12-23).
 
 .. end generated plot_band
 
@@ -498,19 +498,19 @@ The design review added rows of the project's own for the device voltages, the p
      - 15
      - 14
      - 15
-     - 17
+     - 16
      - core, schematic
      - met
    * - ``core_curvature``
 
-       6f0's curvature at the top of the fitted model law, with the law's first nulls 16 codes or more from the optimum; at the detector's slope at each corner's level (tt 44, slow_cold 29, slow_hot 13, fast_cold 68 mV/dB, peak bench) twice the lower bound moves vdet by 0.8, 0.5, 0.2 and 1.2 mV
+       6f0's curvature at the top of the fitted model law, with the law's first nulls 16 codes or more from the optimum; at the detector's slope at each corner's level (tt 43, slow_cold 28, slow_hot 12.5, fast_cold 67 mV/dB, peak bench) twice the lower bound moves vdet by 0.8, 0.5, 0.2 and 1.2 mV
      - 0.009 to 0.084 dB/code^2
-     - 0.0126
-     - **0.00899**
-     - 0.014
-     - 0.0118
+     - 0.013
+     - 0.00932
+     - 0.0145
+     - 0.0121
      - core, schematic
-     - missed
+     - met
    * - ``core_maxima``
 
        local maxima of 6f0 at the load over codes 0 to 31, ends included
@@ -525,7 +525,7 @@ The design review added rows of the project's own for the device voltages, the p
 
        optimum code at -6 and +6 dBm input
      - 3 to 28 code
-     - 14 at -6 dBm in, 15 at +6 dBm in
+     - 14 at -6 dBm in, 16 at +6 dBm in
      -
      -
      -
@@ -548,7 +548,7 @@ The design review added rows of the project's own for the device voltages, the p
      - -22.1
      - -21.9
      - -18.1
-     - -16.7
+     - -16.8
      - core, schematic
      - met
    * - ``core_4f0``
@@ -568,7 +568,7 @@ The design review added rows of the project's own for the device voltages, the p
      - -30.3
      - -23.9
      - -23.5
-     - -29.1
+     - -28.9
      - core, schematic
      - met
    * - ``quad_quarter``
@@ -577,7 +577,7 @@ The design review added rows of the project's own for the device voltages, the p
      - at most 3 deg
      - 0.46
      - 2.90
-     - 2.68
+     - 2.69
      - **3.44**
      - core, schematic
      - missed
@@ -585,7 +585,7 @@ The design review added rows of the project's own for the device voltages, the p
 
        quarter-period error at -6 and +6 dBm input
      - at most 3 deg
-     - 0.96 at -6 dBm in, 0.53 at +6 dBm in
+     - 0.95 at -6 dBm in, 0.54 at +6 dBm in
      -
      -
      -
@@ -598,7 +598,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 0.928
      - 0.918
      - 0.930
-     - 0.930
+     - 0.934
      - chain, schematic
      - met
    * - ``chain_vce_peak``
@@ -608,7 +608,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 1.955
      - 1.794
      - 1.566
-     - **2.495**
+     - **2.465**
      - chain, schematic
      - missed
    * - ``chain_vbc``
@@ -616,9 +616,9 @@ The design review added rows of the project's own for the device voltages, the p
        largest base-collector forward bias of the pair, quad and output stage devices
      - at most 0.3 V
      - **0.329**
-     - **0.517**
-     - **0.308**
-     - **0.686**
+     - **0.521**
+     - **0.307**
+     - **0.625**
      - chain, schematic
      - missed
    * - ``chain_code``
@@ -626,9 +626,9 @@ The design review added rows of the project's own for the device voltages, the p
        settled code off both ends of the range
      - 1 to 30 code
      - 15
-     - 14
      - 15
-     - 20
+     - 15
+     - 23
      - chain, schematic
      - met
    * - ``chain_pair_current``
@@ -636,7 +636,7 @@ The design review added rows of the project's own for the device voltages, the p
        largest mean collector current a pair unit can carry at the settled code, a quarter of the pair's dc current
      - at most 3.5 mA
      - 2.11
-     - 1.77
+     - 1.78
      - 1.70
      - 2.61
      - chain, schematic
@@ -663,29 +663,29 @@ The design review added rows of the project's own for the device voltages, the p
 
        detector level at the settled code
      - 0.2 to 0.85 V
-     - 0.595
-     - 0.469
-     - 0.326
-     - 0.846
+     - 0.588
+     - 0.463
+     - 0.319
+     - 0.825
      - chain, schematic
      - met
    * - ``chain_spur``
 
        output power outside the bins of n f0 (n = 0 to 10) against 6f0
      - at most -40 dBc
-     - -61.9
-     - -65.0
-     - -60.7
-     - -57.5
+     - -74.5
+     - -67.4
+     - -66.9
+     - -63.9
      - chain, schematic
      - met
    * - ``search_mismatch_band``
 
-       6f0 after a fresh search at 22 and 26 GHz, mismatch on every device
+       6f0 after a fresh search at 26 GHz, mismatch on every device; 22 and 24 GHz run outside sign-off (make band_mismatch)
      - at least -7 dBm
      -
      -
-     - -6.7 to +0.7 (16 samples)
+     - -6.7 to -5.8 (8 samples)
      -
      - chain, schematic
      - met

@@ -20,7 +20,7 @@ Chain bench
 
 **Straight-line resampling lost 0.1 dB at 7f0.** The measurement code resamples the simulator's uneven steps onto a uniform grid before the DFT. Linear interpolation between points 2 ps apart damps 28 and 32 GHz by about 0.1 dB, which the synthetic test caught at 7f0. Cubic Hermite interpolation with slopes from the neighbouring points brings every order within 0.003 dB.
 
-**The search under mismatch took the run over its CPU budget.** With the 8 mismatch samples at slow_hot at 22 and 26 GHz, the clean-clone run of commit c509fd3 took 236 CPU minutes against 180, and its chain runs alone 167 minutes of run time. A profile of the tt chain (``rusage all``) read 82245 time points, 27% of them rejected, and 3.9 Newton iterations a point, 191 of its 244 seconds in device evaluation. Two changes cut it, and the README gives the whole run's time since.
+**The search under mismatch took the run over its CPU budget.** With the 8 mismatch samples at slow_hot at 22 and 26 GHz, the clean-clone run of commit c509fd3 took 236 CPU minutes against 180, and its chain runs alone 167 minutes of run time. A profile of the tt chain (``rusage all``) read 82245 time points, 27% of them rejected, and 3.9 Newton iterations a point, 191 of its 244 seconds in device evaluation. Two changes cut it, and the clean-clone run of commit 72c0bce took 151.7 CPU minutes (README, Simulation cost).
 
 - The search's step. xtrtol 5 lets the search step grow to about 3.4 ps at tt instead of 2.4 ps, and the charges that hold the windows now run at 125 GHz, which keeps the windows near 0.85 ps at that tolerance. The whole chain bench ran twice on the same circuits, 16 simulations sharing 8 cores (``signoff sim signoff/borsix.toml chain``, xtrtol 3 then 5). Every run finished and every row held in both. Where the code settled the same, 6f0 moved by 0.015 dB or less. 18 of the 36 LO runs settled a code or two apart, fast_cold's 26 GHz run at code 10 against 20, and 6f0 moved by -0.04 to +0.22 dB there, because the law is flat at its top. The tt runs took about a fifth less time. In a 26 GHz mismatch sample at slow_hot with the comparator's holds saved, the held differences that the latch judged were 0.12, -0.99, -0.41, -0.17 and -0.01 mV in a run at 0.9 ps. At xtrtol 3 they moved from those by up to 0.29 mV, at 5 by up to 0.44 mV, and each decided the same way.
 - The band's edges. The row now runs the 8 samples at 26 GHz only, where the level and the detector's slope are lowest. ``make band_mismatch`` runs the same samples at 22, 24 and 26 GHz outside sign-off, with its own configuration in ``build/band_mismatch``, and its results stand in the README.
@@ -336,7 +336,7 @@ Detector window
 
 **The DC power crossed its limit when the output rose.** With the interstage at 0.8 the clean-clone run of commit 2cff137 read 95.6 mW at tt against 95 mW, up from 85.0 mW in the second cut. The output stage draws more current at its new swing (10.3 mA a side at its operating point, about 14 mA at the core's level plus 3 dB in its own bench). The detector's followers now run at half their bleed (0.28 mA), with their divider and replica drop scaled to keep vdet near where it was (within 11 mV at every corner, ``peak`` bench), and tt reads 94.5 mW (clean-clone run of commit 8bf8a07). The output stage's current is the lasting fix and goes with the reference for every tail.
 
-**The followers ran square-law at slow_hot.** The divider that kept fast_cold inside the old comparator's window left slow_hot's bases with 62 mV at +0.2 dBm and 29 mV at the 26 GHz edge (-6.4 dBm), one or two thermal voltages, and vdet moved only 3.7 and 0.93 mV/dB there. The comparator now reads differences only, so we let vdet rise and gave the base swing all the headroom the followers have. At fast_cold's +13.2 dBm the peak forward Vbc plus the largest Vce is the swing plus one Vbe and the collector supply's sag, and must stay under 0.3 V plus 1.3 V. The base now takes 23 fF straight from the output (0.64 of the swing, against 0.27), and the collectors hang on four npn13G2 units that follow a divider tap, because the old resistor tap sagged 0.45 V while the followers charged the sampler's 1 pF. The bleed, which sat below its saturation voltage at every corner, is now an 8:1 mirror with vdet resting at least 70 mV above it. The detector draws 457 uA at tt instead of 607 uA. The tank's capacitor went from 10.2 to 10.18 um for the 1.3 fF a side that the coupling added, and the ``cascode`` bench's figures moved by 0.07 dB or less. The decay is now taken toward vdet at rest from the operating point, because the sampler's 1 pF keeps vdet above rest past the end of the run. The ``peak`` and ``cascode`` benches first loaded vdet with 1 kohm into 1 pF, a stand-in of the comparator's first cut. They now load it with the final comparator's input filter and both holds with their switches closed, built from its own devices. With that load slow_hot's slope read 12.6 mV/dB instead of 13.1 and fast_cold's vdet 0.802 V instead of 0.808, but the decay at fast_cold rose from 0.31 to 0.55 ns against 0.5 ns (``signoff sim signoff/borsix.toml peak``, then the clean-clone run of commit 3981e55). An earlier scratch copy of the same load with 1.5 kohm resistors in place of the switches had read 0.31 ns, most likely because it charged the holds more slowly than the switches do; that was not traced further. The bleed mirror went from 8:1 to 9:1 (0.30 mA at tt), and the decay at fast_cold reads 0.46 ns (``signoff sim signoff/borsix.toml peak``), with slow_hot's slope at 12.5 mV/dB and fast_cold's vdet at 0.795 V. 10:1 read 0.38 ns and met every detector row, but tt's DC power in the chain rose to 94.85 mW against 95, and in ``make band_mismatch`` mismatch sample 8 at slow_hot found no operating point at any of the three frequencies (``Dynamic gmin stepping failed``, then true gmin and source stepping); a ``.nodeset`` on vdet and 20 gmin steps did not help. At 9:1 and at 8:1 the same netlist converges by dynamic gmin stepping, as do the 8 tt samples of the imbalance row at 9:1 (operating points only, run by hand on the run folders' netlists). Schematic figures from ``signoff sim signoff/borsix.toml peak --corner CORNER --samples 0``, with the old detector on the same bench in brackets:
+**The followers ran square-law at slow_hot.** The divider that kept fast_cold inside the old comparator's window left slow_hot's bases with 62 mV at +0.2 dBm and 29 mV at the 26 GHz edge (-6.4 dBm), one or two thermal voltages, and vdet moved only 3.7 and 0.93 mV/dB there. The comparator now reads differences only, so we let vdet rise and gave the base swing all the headroom the followers have. At fast_cold's +13.2 dBm the peak forward Vbc plus the largest Vce is the swing plus one Vbe and the collector supply's sag, and must stay under 0.3 V plus 1.3 V. The base now takes 23 fF straight from the output (0.64 of the swing, against 0.27), and the collectors hang on four npn13G2 units that follow a divider tap, because the old resistor tap sagged 0.45 V while the followers charged the sampler's 1 pF. The bleed, which sat below its saturation voltage at every corner, is now an 8:1 mirror with vdet resting at least 70 mV above it. The detector draws 457 uA at tt instead of 607 uA. The tank's capacitor went from 10.2 to 10.18 um for the 1.3 fF a side that the coupling added, and the ``cascode`` bench's figures moved by 0.07 dB or less. The decay is now taken toward vdet at rest from the operating point, because the sampler's 1 pF keeps vdet above rest past the end of the run. The ``peak`` and ``cascode`` benches first loaded vdet with 1 kohm into 1 pF, a stand-in of the comparator's first cut. They now load it with the final comparator's input filter and both holds with their switches closed, built from its own devices. With that load slow_hot's slope read 12.6 mV/dB instead of 13.1 and fast_cold's vdet 0.802 V instead of 0.808, but the decay at fast_cold rose from 0.31 to 0.55 ns against 0.5 ns (``signoff sim signoff/borsix.toml peak``, then the clean-clone run of commit 3981e55). An earlier scratch copy of the same load with 1.5 kohm resistors in place of the switches had read 0.31 ns, most likely because it charged the holds more slowly than the switches do; that was not traced further. The bleed mirror went from 8:1 to 9:1 (0.30 mA at tt), and the decay at fast_cold reads 0.46 ns (``signoff sim signoff/borsix.toml peak``), with slow_hot's slope at 12.5 mV/dB and fast_cold's vdet at 0.795 V. 10:1 read 0.38 ns and met every detector row, but tt's DC power in the chain rose to 94.85 mW against 95, and in ``make band_mismatch`` mismatch sample 8 at slow_hot found no operating point at any of the three frequencies (``Dynamic gmin stepping failed``, then true gmin and source stepping); a ``.nodeset`` on vdet and 20 gmin steps did not help. At 9:1 and at 8:1 the same netlist converges by dynamic gmin stepping, as do the 8 tt samples of the imbalance row at 9:1 (operating points only, run by hand on the run folders' netlists). In the clean-clone run of commit 5345594 the model bench's RF core deck at slow_hot then found no operating point at 9:1, and the bench gave no value there for ``search`` and ``model_agreement``. That deck had neither the chain's 100 Mohm node shunts nor KLU. Its operating point by hand converged with either one, and the deck now carries the shunts, as the chain does; the model bench at slow_hot then read 0 codes and 0.32 dB again (``signoff sim signoff/borsix.toml model``). In the chain logs read (tt, and mismatch samples at slow_hot) the operating point converges only through gmin stepping, and the first iterations flag a singular matrix at vdet, which has no DC path at the zero start. Why a change in one mirror's width decides whether the stepping succeeds is not traced. Schematic figures from ``signoff sim signoff/borsix.toml peak --corner CORNER --samples 0``, with the old detector on the same bench in brackets:
 
 .. list-table::
    :header-rows: 1
