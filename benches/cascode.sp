@@ -2,6 +2,7 @@ Output stage: interstage, cascode, output tank, 100 ohm load and detector at 6f0
 
 .include ../circuits/passives/interstage.spice
 .include ../circuits/passives/tank.spice
+.include comparator_load.spice
 
 * Drive. Each corner's 6f0 at the cascode input, as the core bench reads it at the
 * optimum code, plus 3 dB for the input power and the band edges. The bench sets the
@@ -43,16 +44,9 @@ xtank rfp rfn vddt tank
 rload rfp rfn 100
 xdet rfp rfn vdet vdd 0 peak_det
 
-* comparator load: its input filter and both holds with their switches closed, the
-* heaviest load vdet sees in the search, drawn with samp_comp's own devices and sizes.
-* The switches' gates sit at vddl as sel_a and B's gate drive them.
+* comparator load, switches closed (comparator_load.spice)
 vgsw gsw 0 {vddl}
-xrin vdet vin 0 rppd w=1u l=2.2u
-xcin vin 0 cap_cmim w=18u l=18u
-xch_a vin hold_a cap_cmim w=18u l=18u
-xch_b vin hold_b cap_cmim w=18u l=18u
-xsw_a hold_a gsw 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsw_b hold_b gsw 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload vdet gsw comparator_load
 
 .save v(levelprobe) v(outp) v(outn) v(rfp) v(rfn) v(vdet) i(vddc) i(vtank)
 .save v(xcas.c7) v(xcas.c8) v(xcas.e7_1) v(xcas.e8_1)

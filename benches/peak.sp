@@ -1,6 +1,7 @@
 Peak detector on the output tank and 100 ohm load at 24 GHz
 
 .include ../circuits/passives/tank.spice
+.include comparator_load.spice
 .param amp=1.0 fdrive=24g
 
 * Each corner's 6f0 at the load at the optimum code, from the core bench. Hot corners take
@@ -28,16 +29,9 @@ xtank outp outn vdd tank
 rload outp outn 100
 xdet outp outn vdet vdd 0 peak_det
 
-* comparator load: its input filter and both holds with their switches closed, the
-* heaviest load vdet sees in the search, drawn with samp_comp's own devices and sizes.
-* The switches' gates sit at vddl as sel_a and B's gate drive them.
+* comparator load, switches closed (comparator_load.spice)
 vgsw gsw 0 {vddl}
-xrin vdet vin 0 rppd w=1u l=2.2u
-xcin vin 0 cap_cmim w=18u l=18u
-xch_a vin hold_a cap_cmim w=18u l=18u
-xch_b vin hold_b cap_cmim w=18u l=18u
-xsw_a hold_a gsw 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsw_b hold_b gsw 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload vdet gsw comparator_load
 
 .control
 set num_threads=1
