@@ -241,7 +241,7 @@ The quad is the first drawn cell (``layout/core.py``, ``signoff/quad.toml``). It
 
 **C_b's bottom plate loads the bases.** The extraction gives 11 fF from each quad base to vss, where the schematic estimated 3 fF. About 7.5 fF of it is the Metal5 plate of the 26 um C_b over the substrate. On the extracted quad, 6f0 at the cascode input fell from -10.1 to -13.8 dBV at tt. A schematic run with only these base capacitances added lost 2.8 dB, and one with only the collector-side capacitances gained 0.2 dB, so the loss comes through the quadrature network's secondaries, whose inductance was trimmed against the schematic's base load. Turning C_b over moves the same plate to bp and changed nothing (-13.0 dBV). Retrimming lsec from 7.4 to 6.2 nH took back 1.2 dB and brought the quarter-period error from 2.4 to 0.7 degrees. We leave the trim until the pair is drawn, because the pair's collectors load the same network.
 
-The pair is the second drawn cell (``signoff/thg_pair.toml``, picture in ``doc/layout_thg_pair.png``). Its twelve npn13G2 units stand in one row: a dummy, side p's signal and catch units as ABBA, the two clamp diodes at the middle, side n's units as ABBA, and a second dummy. Side n is the mirror image of side p with cp and cn exchanged, so the differential axis runs down the middle of the cell. The collector tracks lie above the row and cross at the middle, so each collector takes the inner track on one side and the outer track on the other. The base tracks lie below (inp on the left, inn on the right, vref across). Each side's source (four 50 um fingers) sits under its own emitter rail, with its rsil strip below it and the vss bus at the bottom. Three Metal4 risers come down to its drain bus, which is widened to reach them. The centre-tap capacitor fills the space between the two sources and has its bottom plate on vss, and R_B sits under it beside the stack that takes ct up to the top plate. The kit's nmos PCell leaves every gate finger unconnected, so the script draws a poly bar with contacts below the fingers. The two HBT dummies have every terminal on vss. LVS drops them, but the extracted netlist keeps them as two npn13G2 instances, so every bench simulates them.
+The pair is the second drawn cell (``signoff/thg_pair.toml``, picture in ``doc/layout_thg_pair.png``). Its twelve npn13G2 units stand in one row: a dummy, side p's signal and catch units as ABBA, the two clamp diodes at the middle, side n's units as ABBA, and a second dummy. Side n is the mirror image of side p with cp and cn exchanged, so the differential axis runs down the middle of the cell. The collector tracks lie above the row and cross at the middle, so each collector takes the inner track on one side and the outer track on the other. The base tracks lie below (inp on the left, inn on the right, vref across). Each side's source (four 50 um fingers) sits under its own emitter rail, with its rsil strip below it and the vss bus at the bottom. A substrate tie runs up each source's outer side from the vss bus, 1 um clear of its active area, so that no part of the source is more than 5 um from a tie (LU.b allows 20 um). Three Metal4 risers come down to its drain bus, which is widened to reach them. The centre-tap capacitor fills the space between the two sources and has its bottom plate on vss, and R_B sits under it beside the stack that takes ct up to the top plate. Each clamp diode's collector plate on Metal2 stands 0.24 um above its emitter pad's Metal2, the spacing that M2.e asks between lines over 0.39 um wide. The kit's nmos PCell leaves every gate finger unconnected, so the script draws a poly bar with contacts below the fingers. The two HBT dummies have every terminal on vss. LVS drops them, but the extracted netlist keeps them as two npn13G2 instances, so every bench simulates them.
 
 The pair's figures come from ``signoff run signoff/thg_pair.toml`` (extracted) and ``signoff sim signoff/thg_pair.toml pair_cell --corner CORNER --schematic``. The bench drives each base with 0.5 V peak from 100 ohm on top of ct, holds vref and vlim at the DAC's typical levels (1.16 and 0.50 V) through resistors, and holds both collectors at 1.4 V. The clamp limits the drive to 0.42 to 0.45 V peak a base.
 
