@@ -76,7 +76,7 @@ crossings: setup layout
 flow:
 	bash flow/run.sh
 
-# the search under mismatch at slow_hot at 22, 24 and 26 GHz, 8 samples each, outside sign-off; about 11 minutes on 8 cores
+# the search under mismatch at slow_hot at 22, 24 and 26 GHz, 8 samples each, outside sign-off; about 13 minutes on 8 cores
 band_mismatch: setup rtl layout
 	$(PYTHON) benches/band_mismatch.py --jobs 6
 

@@ -128,7 +128,7 @@ Electrical characteristics
 
 .. begin generated run, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
-The figures below come from the sign-off run of commit 72c0bce (2026-12-23), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
+The figures below come from the sign-off run of commit 28fa112 (2026-12-24), made by ``signoff run signoff/borsix.toml`` (signoff 1.6c, verdict OPEN) and read from its output folder.
 
 .. end generated run
 
@@ -154,7 +154,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        whole circuit with its search, 6f0 output at typical
      - at least -4 dBm
-     - +9.6
+     - +9.7
      -
      -
      -
@@ -174,10 +174,10 @@ The source column names the bench and the label that signoff gives the figure. s
 
        6f0 output power after the search, 4 GHz 0 dBm input
      - at least -4 dBm
-     - +9.6
+     - +9.7
      - +6.5
      - +1.0
-     - +12.8
+     - +13.1
      - chain, schematic
      - met
    * - ``rejection``
@@ -187,7 +187,7 @@ The source column names the bench and the label that signoff gives the figure. s
      - 35.7
      - 31.6
      - 30.4
-     - 31.7
+     - 32.6
      - chain, schematic
      - met
    * - ``rejection``, before the search, at code 16 (``rej_untrimmed_dbc``)
@@ -202,7 +202,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        rejection with 0.5 dB / 1.1 degree balun imbalance plus mismatch, after the search
      - at least 17 dBc
-     - 26.8 to 36.4 (8 samples)
+     - 26.8 to 36.2 (8 samples)
      -
      -
      -
@@ -210,7 +210,7 @@ The source column names the bench and the label that signoff gives the figure. s
      - met
    * - ``rejection_imbalance``, before the search, at code 16 (``rej_untrimmed_dbc``)
      - reported
-     - 26.7 to 36.6 (8 samples)
+     - 26.8 to 36.6 (8 samples)
      -
      -
      -
@@ -260,7 +260,7 @@ The source column names the bench and the label that signoff gives the figure. s
 
        stretch: 6f0 output at typical
      - at least 0 dBm
-     - +9.6
+     - +9.7
      -
      -
      -
@@ -358,7 +358,7 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - 8f0 (dBc)
    * - tt, balanced
      - 15
-     - +9.6
+     - +9.7
      - -36.1
      - -41.0
      - -35.7
@@ -371,12 +371,12 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - -42.0
      - -44.7
    * - tt, 0.5 dB / 1.1 deg, sample 2
-     - 16
+     - 15
      - +9.2
-     - -36.1
-     - -39.4
-     - -44.4
-     - -43.0
+     - -35.9
+     - -39.1
+     - -44.6
+     - -43.4
    * - tt, 0.5 dB / 1.1 deg, sample 3
      - 17
      - +9.8
@@ -390,7 +390,7 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - -36.4
      - -35.7
      - -31.5
-     - -46.8
+     - -46.9
    * - tt, 0.5 dB / 1.1 deg, sample 5
      - 15
      - +9.5
@@ -406,19 +406,19 @@ The rejection of 5f0 and 7f0 rests on balance. They lie 4 GHz from 6f0, where th
      - -32.4
      - -42.7
    * - tt, 0.5 dB / 1.1 deg, sample 7
-     - 14
+     - 13
      - +9.4
-     - -36.3
-     - -42.6
-     - -52.3
-     - -43.6
+     - -36.2
+     - -42.8
+     - -51.5
+     - -43.8
    * - tt, 0.5 dB / 1.1 deg, sample 8
-     - 17
+     - 16
      - +9.7
-     - -36.4
-     - -38.2
+     - -36.2
+     - -38.1
      - -40.3
-     - -42.4
+     - -42.7
 
 .. end generated balance
 
@@ -429,7 +429,7 @@ The plot below gives the harmonics at the load at the optimum code of the core b
 .. figure:: datasheet_power.png
    :width: 640
 
-   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 72c0bce (2026-12-23).
+   Harmonics at the 100 ohm load against input power, core bench at tt and the optimum code of each sweep, no loop, read from the bench's records of the sign-off run of commit 28fa112 (2026-12-24).
 
 .. end generated plot_power
 
@@ -443,7 +443,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code.png
    :width: 640
 
-   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 72c0bce (2026-12-23).
+   6f0 at the load over the 32 codes at 0 dBm, core bench, no loop. A dot marks each sweep's optimum and a cross the code where the chain's search settled at that corner. From the sign-off run of commit 28fa112 (2026-12-24).
 
 .. end generated plot_code
 
@@ -452,7 +452,7 @@ The core bench runs the RF path from the balun to the load with the bias DAC and
 .. figure:: datasheet_code_power.png
    :width: 640
 
-   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 72c0bce (2026-12-23).
+   6f0 at the load over the 32 codes at tt for each input power of the core bench, with a dot at each optimum. From the sign-off run of commit 28fa112 (2026-12-24).
 
 .. end generated plot_code_power
 
@@ -461,14 +461,14 @@ Band
 
 For the band rows the chain runs a fresh search at each input frequency, so each point below is the output after its own search.
 
-The 26 GHz edge is also run at slow_hot, where the output level and the detector's slope are lowest, over 8 fixed-seed mismatch samples (row ``search_mismatch_band``). There the search settles at codes 11 to 18, and 6f0 reads -6.7 to -5.8 dBm, never more than 0.11 dB under the same sample's level at code 16. ``make band_mismatch`` runs the same samples at 22, 24 and 26 GHz outside sign-off; on commit 5345594, whose circuits the run above shares, they read -0.29 to +0.69, +0.48 to +1.47 and -6.72 to -5.79 dBm.
+The 26 GHz edge is also run at slow_hot, where the output level and the detector's slope are lowest, over 8 fixed-seed mismatch samples (row ``search_mismatch_band``). There the search settles at codes 11 to 19, and 6f0 reads -6.7 to -5.9 dBm, never more than 0.21 dB under the same sample's level at code 16. ``make band_mismatch`` runs the same samples at 22, 24 and 26 GHz outside sign-off; on commit 28fa112, the commit of the run above, they read -0.28 to +0.69, +0.48 to +1.48 and -6.72 to -5.85 dBm.
 
 .. begin generated plot_band, written by python3 -m borsix.datasheet RUN_FOLDER --commit HASH --date DATE
 
 .. figure:: datasheet_band.png
    :width: 640
 
-   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 72c0bce (2026-12-23).
+   6f0 at the load after a fresh search at 22, 24 and 26 GHz, chain bench at every corner, from the sign-off run of commit 28fa112 (2026-12-24).
 
 .. end generated plot_band
 
@@ -506,7 +506,7 @@ The design review added rows of the project's own for the device voltages, the p
        6f0's curvature at the top of the fitted model law, with the law's first nulls 16 codes or more from the optimum; at the detector's slope at each corner's level (tt 43, slow_cold 28, slow_hot 12.5, fast_cold 67 mV/dB, peak bench) twice the lower bound moves vdet by 0.8, 0.5, 0.2 and 1.2 mV
      - 0.009 to 0.084 dB/code^2
      - 0.013
-     - 0.00932
+     - 0.00931
      - 0.0145
      - 0.0121
      - core, schematic
@@ -558,7 +558,7 @@ The design review added rows of the project's own for the device voltages, the p
      - -45.3
      - -34.5
      - -31.4
-     - -34.5
+     - -34.4
      - core, schematic
      - met
    * - ``core_8f0``
@@ -577,15 +577,15 @@ The design review added rows of the project's own for the device voltages, the p
      - at most 3 deg
      - 0.46
      - 2.90
-     - 2.69
-     - **3.44**
+     - 2.68
+     - **3.45**
      - core, schematic
      - missed
    * - ``quad_quarter_power``
 
        quarter-period error at -6 and +6 dBm input
      - at most 3 deg
-     - 0.95 at -6 dBm in, 0.54 at +6 dBm in
+     - 0.95 at -6 dBm in, 0.53 at +6 dBm in
      -
      -
      -
@@ -598,7 +598,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 0.928
      - 0.918
      - 0.930
-     - 0.934
+     - 0.928
      - chain, schematic
      - met
    * - ``chain_vce_peak``
@@ -608,7 +608,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 1.955
      - 1.794
      - 1.566
-     - **2.465**
+     - **2.505**
      - chain, schematic
      - missed
    * - ``chain_vbc``
@@ -618,7 +618,7 @@ The design review added rows of the project's own for the device voltages, the p
      - **0.329**
      - **0.521**
      - **0.307**
-     - **0.625**
+     - **0.698**
      - chain, schematic
      - missed
    * - ``chain_code``
@@ -628,7 +628,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 15
      - 15
      - 15
-     - 23
+     - 18
      - chain, schematic
      - met
    * - ``chain_pair_current``
@@ -638,7 +638,7 @@ The design review added rows of the project's own for the device voltages, the p
      - 2.11
      - 1.78
      - 1.70
-     - 2.61
+     - 2.60
      - chain, schematic
      - met
    * - ``chain_pair_current_lo_off``
@@ -666,17 +666,17 @@ The design review added rows of the project's own for the device voltages, the p
      - 0.588
      - 0.463
      - 0.319
-     - 0.825
+     - 0.839
      - chain, schematic
      - met
    * - ``chain_spur``
 
        output power outside the bins of n f0 (n = 0 to 10) against 6f0
      - at most -40 dBc
-     - -74.5
-     - -67.4
+     - -74.4
+     - -67.0
      - -66.9
-     - -63.9
+     - -62.8
      - chain, schematic
      - met
    * - ``search_mismatch_band``
@@ -685,7 +685,7 @@ The design review added rows of the project's own for the device voltages, the p
      - at least -7 dBm
      -
      -
-     - -6.7 to -5.8 (8 samples)
+     - -6.7 to -5.9 (8 samples)
      -
      - chain, schematic
      - met
@@ -712,7 +712,7 @@ The three drawn cells are leaf cells, each signed off in a configuration of its 
      - SIGNOFF PASS
    * - ``thg_pair``
      - 5641
-     - 135.5
+     - 135.9
      - SIGNOFF PASS
    * - ``cascode_out``
      - 9089

@@ -13,33 +13,33 @@ The pair, the quad and the output stage are drawn (`layout/core.py`), and every 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-23 on commit 72c0bce, with an empty HOME, on a machine with 8 cores, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Model figures come from the `model` bench of the same run. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
+The figures below come from the clean-clone `.ci/run` of 2026-12-24 on commit 28fa112, with an empty HOME, on a machine with 8 cores, under `signoff run signoff/borsix.toml`. The chain runs the whole circuit with its search: every analog block as transistors, the drawn cells extracted, the search logic in Icarus through `d_cosim` and kit standard cells between them. signoff's own table labels these figures "schematic", because the configuration still holds schematic blocks beside the extracted ones. Model figures come from the `model` bench of the same run. Bold figures miss their limit and stand in `signoff/pending` with their attempts and analysis.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 6f0 output after the search (dBm) | at least -4 | +9.6 | +6.5 | +1.0 | +12.8 |
+| 6f0 output after the search (dBm) | at least -4 | +9.7 | +6.5 | +1.0 | +13.1 |
 | 6f0 at 22 / 26 GHz after a fresh search (dBm) | at least -7 | +4.7 / +6.5 | +3.7 / +0.0 | +0.3 / -6.3 | +7.5 / +13.1 |
-| 6f0 at 26 GHz, 8 mismatch samples (dBm) | at least -7 |  |  | -6.7 to -5.8 |  |
-| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 35.7 | 31.6 | 30.4 | 31.7 |
+| 6f0 at 26 GHz, 8 mismatch samples (dBm) | at least -7 |  |  | -6.7 to -5.9 |  |
+| worst harmonic f0 to 8f0 after the search (dBc) | at least 20 | 35.7 | 31.6 | 30.4 | 32.6 |
 | worst harmonic before the search, code 16 (dBc) | reported | 35.8 | 31.6 | 30.4 | 32.5 |
-| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | 26.8 to 36.4 |  |  |  |
+| worst harmonic, 0.5 dB / 1.1 degree imbalance and mismatch, 8 samples (dBc) | at least 17 | 26.8 to 36.2 |  |  |  |
 | input return loss at 4 GHz (dB) | at least 10 | 14.2 |  |  |  |
-| DC power, both supplies (mW) | at most 95 (tt) | 94.8 | 71.0 | 62.3 | 142.7 |
-| settled code | 1 to 30 | 15 | 15 | 15 | 23 |
+| DC power, both supplies (mW) | at most 95 (tt) | 94.8 | 71.0 | 62.3 | 147.7 |
+| settled code | 1 to 30 | 15 | 15 | 15 | 18 |
 | settled code against the model's optimum (codes) | at most 1 | 0 | **no fit** | 0 (nominal sample) | **no fit** |
 | model 6f0 against the transistors at the settled code (dB) | at most 1.5 | 0.05 | **no fit** | 0.32 | **no fit** |
-| largest mean current a pair unit can carry, LO on / off (mA) | at most 3.5 | 2.11 / 2.12 | 1.78 / 1.76 | 1.70 / 1.72 | 2.61 / 2.59 |
-| detector level at the settled code (V) | 0.2 to 0.85 | 0.588 | 0.463 | 0.319 | 0.825 |
-| output outside the n f0 bins (dBc) | at most -40 | -74.5 | -67.4 | -66.9 | -63.9 |
-| largest forward Vbc, pair, quad and output stage (V) | at most 0.3 | **0.33** | **0.52** | **0.31** | **0.63** |
-| largest instantaneous Vce in the chain (V) | at most 2.0 | 1.96 | 1.79 | 1.57 | **2.47** |
+| largest mean current a pair unit can carry, LO on / off (mA) | at most 3.5 | 2.11 / 2.12 | 1.78 / 1.76 | 1.70 / 1.72 | 2.60 / 2.59 |
+| detector level at the settled code (V) | 0.2 to 0.85 | 0.588 | 0.463 | 0.319 | 0.839 |
+| output outside the n f0 bins (dBc) | at most -40 | -74.4 | -67.0 | -66.9 | -62.8 |
+| largest forward Vbc, pair, quad and output stage (V) | at most 0.3 | **0.33** | **0.52** | **0.31** | **0.70** |
+| largest instantaneous Vce in the chain (V) | at most 2.0 | 1.96 | 1.79 | 1.57 | **2.50** |
 
 | core and quad benches, no loop | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | optimum code, 0 dBm | 3 to 28 | 15 | 14 | 15 | 16 |
-| curvature of the fitted law at its top (dB/code^2) | 0.009 to 0.084 | 0.0130 | 0.00932 | 0.0145 | 0.0121 |
-| 2f0 / 4f0 / 8f0 at the cascode input (dBc) | at most -8 / -21 / -21 | -22.1 / -45.3 / -30.3 | -21.9 / -34.5 / -23.9 | -18.1 / -31.4 / -23.5 | -16.8 / -34.5 / -28.9 |
-| quarter-period error at the optimum (degrees) | at most 3 | 0.46 | 2.90 | 2.69 | **3.44** |
+| curvature of the fitted law at its top (dB/code^2) | 0.009 to 0.084 | 0.0130 | 0.00931 | 0.0145 | 0.0121 |
+| 2f0 / 4f0 / 8f0 at the cascode input (dBc) | at most -8 / -21 / -21 | -22.1 / -45.3 / -30.3 | -21.9 / -34.5 / -23.9 | -18.1 / -31.4 / -23.5 | -16.8 / -34.4 / -28.9 |
+| quarter-period error at the optimum (degrees) | at most 3 | 0.46 | 2.90 | 2.68 | **3.45** |
 | steering's peak at the quad's bases, code 15 (V) | 0.15 to 0.3 | 0.191 | 0.170 | 0.158 | 0.243 |
 
 The quad's steering is a copy of the pair's differential current delayed through a ten-section line. At code 15 its phase errors against a quarter-period delay of that current (steering late is positive) and its primary's drop come from the `quad` bench of the same run:
@@ -51,39 +51,39 @@ The quad's steering is a copy of the pair's differential current delayed through
 | primary's drop, peak / at the pair's Vbc peak (mV) | 220 / 35 | 209 / 13 | 172 / 5 | 293 / 28 |
 | 6f0 at the load (dBm) | +9.3 | +6.9 | +2.0 | +12.6 |
 
-At tt the steering peaks at 0.165 and 0.230 V at -6 and +6 dBm and at 0.183 and 0.240 V at the band edges, all inside 0.15 to 0.3 V. The core sweep keeps its optimum at code 14 and 16 at -6 and +6 dBm, with one maximum at +6 dBm and a second at -6 dBm (the sweep's first null falls at code 30 and code 31 rises again). The quarter-period error is 0.95 and 0.54 degrees at -6 and +6 dBm.
+At tt the steering peaks at 0.165 and 0.230 V at -6 and +6 dBm and at 0.183 and 0.240 V at the band edges, all inside 0.15 to 0.3 V. The core sweep keeps its optimum at code 14 and 16 at -6 and +6 dBm, with one maximum at +6 dBm and a second at -6 dBm (the sweep's first null falls at code 30 and code 31 rises again). The quarter-period error is 0.95 and 0.53 degrees at -6 and +6 dBm.
 
 The search logic meets its own rows in Icarus (`benches/logic_tb.sv`, zero delay): it lands within one code of every optimum from 0 to 31 in half-code steps, on a sharp peak and on a flat top, raises `done` within 12 cycles and has no unknown output from reset on. Its cases from the fitted model's laws come from the earlier circuits' `make sweeps` run that `doc/sweeps/README.rst` names (listed as `model_sweeps`). The stock OpenROAD flow takes the search logic from `rtl/search.sv` through synthesis (`read_slang`), floorplan, placement, clock tree and routing at the slow and fast corners with a 5% derate: no routing violation, 6.39 ns of setup slack and 0.18 ns of hold slack (`flow` bench, same run).
 
-The chain meets the specification's 6f0, rejection, band, imbalance, return loss and DC power rows at every corner where they apply, on the extracted core, and both stretch rows at tt (+9.6 dBm against 0 dBm, 35.8 dBc against 30 dBc). Against the last clean-clone run of the second cut (commit 1421e1e), 6f0 rose by 11.5 dB at tt and 11.3 dB at slow_hot, and the worst harmonic went from 11 to 19 dBc to 30 to 36 dBc. Two changes made it. The quad is now steered by a delayed copy of its current, which takes 4f0 and 8f0 at the cascode input to -23 to -45 dBc, and the 24 GHz tracks were redrawn and the interstage centred on the extracted load. At tt 22 and 26 GHz read +4.7 and +6.5 dBm, 1.8 dB apart. At code 15 the quad bench reads 22 and 26 GHz 4.2 dB apart, against the plan's 2 dB, because the interstage was tuned for the slow corners' band edge (design notes, The 24 GHz tracks and the interstage).
+The chain meets the specification's 6f0, rejection, band, imbalance, return loss and DC power rows at every corner where they apply, on the extracted core, and both stretch rows at tt (+9.7 dBm against 0 dBm, 35.8 dBc against 30 dBc). Against the last clean-clone run of the second cut (commit 1421e1e), 6f0 rose by 11.5 dB at tt and 11.3 dB at slow_hot, and the worst harmonic went from 11 to 19 dBc to 30 to 36 dBc. Two changes made it. The quad is now steered by a delayed copy of its current, which takes 4f0 and 8f0 at the cascode input to -23 to -45 dBc, and the 24 GHz tracks were redrawn and the interstage centred on the extracted load. At tt 22 and 26 GHz read +4.7 and +6.5 dBm, 1.8 dB apart. At code 15 the quad bench reads 22 and 26 GHz 4.2 dB apart, against the plan's 2 dB, because the interstage was tuned for the slow corners' band edge (design notes, The 24 GHz tracks and the interstage).
 
-The search holds under mismatch at slow_hot, the flattest corner for the comparator. Over 8 fixed-seed samples at 26 GHz it settles at codes 11 to 18, never more than 0.11 dB under the same sample's level at code 16, and reads -6.7 to -5.8 dBm against -7 dBm. `make band_mismatch` runs the same samples at 22, 24 and 26 GHz outside sign-off: on commit 5345594, whose circuits this run shares, they read -0.29 to +0.69, +0.48 to +1.47 and -6.72 to -5.79 dBm, at codes 15 to 19, 13 to 18 and 11 to 18, against -7, -4 and -7 dBm (24 chain runs, 11 minutes of wall time on 8 cores). The comparator's holds sit between vdet and switches to ground, so it sees only the difference of two readings, and the detector takes 0.64 of the output swing at its followers' bases. Its slope at each corner's level is 43, 28, 12.5 and 67 mV/dB at tt, slow_cold, slow_hot and fast_cold, and 4.4 mV/dB at slow_hot's 26 GHz level (`peak` bench). Before this change all eight samples at 26 GHz settled at code 1 or 31 and read -13.7 to -7.9 dBm (design notes, Bias loop).
+The search holds under mismatch at slow_hot, the flattest corner for the comparator. Over 8 fixed-seed samples at 26 GHz it settles at codes 11 to 19, never more than 0.21 dB under the same sample's level at code 16, and reads -6.7 to -5.9 dBm against -7 dBm. `make band_mismatch` runs the same samples at 22, 24 and 26 GHz outside sign-off: on commit 28fa112, the commit of this run, they read -0.28 to +0.69, +0.48 to +1.48 and -6.72 to -5.85 dBm, at codes 15 to 19, 13 to 17 and 11 to 19, against -7, -4 and -7 dBm (24 chain runs, 12.9 minutes of wall time and 74.8 CPU minutes of user time on 8 cores). The comparator's holds sit between vdet and switches to ground, so it sees only the difference of two readings, and the detector takes 0.64 of the output swing at its followers' bases. Its slope at each corner's level is 43, 28, 12.5 and 67 mV/dB at tt, slow_cold, slow_hot and fast_cold, and 4.4 mV/dB at slow_hot's 26 GHz level (`peak` bench). Before this change all eight samples at 26 GHz settled at code 1 or 31 and read -13.7 to -7.9 dBm (design notes, Bias loop).
 
-The output spreads 12 dB over the corners, and the output stage, sized for a level 8 to 12 dB lower, compresses. That flattens the 6f0 law that the detector sees, so the search at fast_cold settles at code 23 against an optimum of 16, 0.24 dB under its own reading at code 16, the model's fit finds no maximum at slow_cold and fast_cold, and fast_cold's output swing takes Vce to 2.47 V. These rows go with a reference for every tail and the output stage's current, and stand in `signoff/pending`. The pair's base-collector junction still forward-biases by 0.52 V at slow_cold.
+The output spreads 12 dB over the corners, and the output stage, sized for a level 8 to 12 dB lower, compresses. That flattens the 6f0 law that the detector sees, so the search at fast_cold settles at code 18 against an optimum of 16, and a small change of the circuit moves that code by several (code 23, 0.24 dB under its reading at code 16, on the circuits of commit 72c0bce, whose pair differs only in its clamp plates and substrate ties). The model's fit finds no maximum at slow_cold and fast_cold, and fast_cold's output swing takes Vce to 2.50 V. These rows go with a reference for every tail and the output stage's current, and stand in `signoff/pending`. The pair's base-collector junction still forward-biases by 0.52 V at slow_cold.
 
 The bias DAC's steps stay within 1.04 of each other, the bias settles to 0.04 to 0.08 code 10 ns after an 8-code jump, the comparator's offset in the search's own timing stays at 0.11 to 0.34 mV over its 8 mismatch samples at tt against 1.5 mV, the balun's imbalance tracks its parameters within 0.05 dB and 0.2 degree on the real pair, and the comparator's window rows hold at every corner at 0.2 and 0.85 V. The holds' kT/C noise, which no transient run contains, is about 0.14 mV rms on the difference of two readings. `doc/crossings.rst` records the blocks' shortest benches at the crossing corners, run on commit 8bf8a07, with the comparator again on commit 3686952, the DAC, the output stage and the bias bench on commit 6bb68db and the detector on commit 5345594. The bias residual at passives_slow, 0.106 code on the bench's old 5 ps step, reads 0.071 code at 2 ps.
 
 ## Simulation cost
 
-The whole clean-clone run above took 151.7 CPU minutes of user time and 1.6 of system time (`/usr/bin/time` around `make test`) and 23.3 minutes of wall time on 8 cores, within the budget of 180 CPU minutes. The model bench printed the CPU time of its own chain runs: 181 seconds at tt and 160 at slow_hot, against 240. Its slow_cold and fast_cold runs stopped at the fit, before their chains. The table gives each bench's run time in the same run, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores, so these times are above the CPU time.
+The whole clean-clone run above took 165.2 CPU minutes of user time and 1.6 of system time (`/usr/bin/time` around `make test`) and 25.8 minutes of wall time on 8 cores, within the budget of 180 CPU minutes. The model bench printed the CPU time of its own chain runs: 191 seconds at tt and 162 at slow_hot, against 240. Its slow_cold and fast_cold runs stopped at the fit, before their chains. The table gives each bench's run time in the same run, from its deck being written to its last log line (`python3 -m borsix.cost`). The runs shared 8 cores, so these times are above the CPU time.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| chain (the 8 mismatch runs at slow_hot's 26 GHz edge included) | 32 | 505 | 5504 |
-| model (DAC map, RF core, model sweep and a chain run at tt and slow_hot) | 12 | 182 | 706 |
-| core | 6 | 183 | 754 |
-| core, planted DAC fault | 4 | 139 | 449 |
-| comparator | 12 | 102 | 845 |
-| bias_step | 4 | 78 | 285 |
-| quad | 8 | 30 | 189 |
-| extraction | 8 | 23 | 96 |
-| cascode | 4 | 29 | 87 |
-| balun | 16 | 5 | 70 |
-| peak | 4 | 12 | 34 |
-| dac (and its planted fault) | 8 | 2 | 10 |
-| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 8 | 40 |
+| chain (the 8 mismatch runs at slow_hot's 26 GHz edge included) | 32 | 532 | 6014 |
+| model (DAC map, RF core, model sweep and a chain run at tt and slow_hot) | 12 | 191 | 670 |
+| core | 6 | 195 | 850 |
+| core, planted DAC fault | 4 | 164 | 545 |
+| comparator | 12 | 100 | 926 |
+| bias_step | 4 | 84 | 310 |
+| quad | 8 | 31 | 193 |
+| extraction | 8 | 24 | 103 |
+| cascode | 4 | 25 | 79 |
+| balun | 16 | 6 | 87 |
+| peak | 4 | 14 | 37 |
+| dac (and its planted fault) | 8 | 3 | 11 |
+| pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 7 | 37 |
 
-The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 505 and 423 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time of one deck moves between runs on this machine: the clean-clone run of commit 5345594, on the same circuits but for the model bench's node shunts, took 167.2 CPU minutes 40 minutes earlier, and the model bench's chain at tt 178 seconds there against 181 here. On a 2-core machine this run would take about 80 minutes, its CPU time halved.
+The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone runs of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, took 151.7 and 129.1 CPU minutes of user time. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
 
 ## Drawn core
 
@@ -91,7 +91,7 @@ The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model
 
 | cell | area (um^2) | DRC | LVS | wiring, extracted | own row, worst corner |
 |---|---|---|---|---|---|
-| `thg_pair` | 5641 | no violation | 16 devices, 9 ports match | 135.5 fF | 3f0 of 1.89 mA at slow_cold, at least 1.72 mA |
+| `thg_pair` | 5641 | no violation | 16 devices, 9 ports match | 135.9 fF | 3f0 of 1.89 mA at slow_cold, at least 1.72 mA |
 | `quad` | 5415 | no violation | 15 devices, 8 ports match | 80.2 fF | 6f0 of 1.41 mA at slow_cold, at least 1.22 mA |
 | `cascode_out` | 9089 | no violation | 55 devices, 6 ports match | 224.5 fF | gain of 7.13 dB at slow_hot, at least 6.1 dB |
 
@@ -116,7 +116,7 @@ A release waits for every item in `signoff/pending`. In order of weight:
 - The quarter-period error at fast_cold and the crossings (3.3 to 3.8 degrees against 3), and the second maximum at -6 dBm.
 - The output stage's band loss, and the interstage's loaded Q near 9 against the plan's 5.
 - The model sweeps and the logic bench's model cases on the present circuits.
-- A chain run's time at fast_cold (up to 8.5 minutes against the plan's 4 CPU minutes), and the 2 ps step of the core and model benches.
+- A chain run's time at fast_cold (up to 8.9 minutes against the plan's 4 CPU minutes), and the 2 ps step of the core and model benches.
 - The layout of the bias DAC, the detector, the comparator and the logic, the 2x2 channel floorplan and an electromagnetic model of the balun.
 
 ## Commands
@@ -128,7 +128,7 @@ A release waits for every item in `signoff/pending`. In order of weight:
 | `make layout` | draws the core's leaf cells into `build/layout/CELL.gds` |
 | `make model` | compiles the behavioural model into `build/model/borsix.osdi` |
 | `make crossings` | each block's shortest bench once at the crossing corners, outside sign-off (`doc/crossings.rst`) |
-| `make band_mismatch` | the search over the same 8 mismatch samples at slow_hot at 22, 24 and 26 GHz, outside sign-off, with its own configuration in `build/band_mismatch`; 24 chain runs, six at once, about 11 minutes of wall time and 66 of run time on 8 cores |
+| `make band_mismatch` | the search over the same 8 mismatch samples at slow_hot at 22, 24 and 26 GHz, outside sign-off, with its own configuration in `build/band_mismatch`; 24 chain runs, six at once, about 13 minutes of wall time and 75 CPU minutes on 8 cores (run of commit 28fa112) |
 | `make sweeps` | the model fitted at each locked corner and swept through its compiled form over code, input power and imbalance, into `doc/sweeps/`, outside sign-off; about 8 CPU minutes |
 | `make cases` | the tests' synthetic records and the logic bench's cases from the fitted laws |
 | `make flow` | the search logic through the stock OpenROAD flow (synthesis to routing, slow and fast corners) into `build/flow`, outside sign-off |
