@@ -377,10 +377,11 @@ def thg_pair():
         other = posts["clamp_n" if name == "clamp_p" else "clamp_p"]
         collector = bar(0, COLLECTOR_BAR, False)
         # the Metal2 plate starts 0.24 um above the emitter pad's Metal2 (M2.e: both are over 0.39 um wide)
+        plate = emitter[1] + 0.24
         drawing.vias(M1, x - 0.875, collector[0] + 0.02, x + 0.875, collector[1] - 0.02)
-        drawing.metal(M2, x - 0.875, 1.01, x + 0.875, 1.45)
+        drawing.metal(M2, x - 0.875, plate, x + 0.875, 1.45)
         drawing.metal(M3, post - 0.2, signal_track[0], post + 0.2, 1.45)
-        drawing.vias(M2, post - 0.2, 1.01, post + 0.2, 1.45)
+        drawing.vias(M2, post - 0.2, plate, post + 0.2, 1.45)
         strap(drawing, x - 0.3, x + 0.3, bar(0, BASE_BAR, False), signal_track)
 
         lane = lanes[name]
@@ -401,6 +402,10 @@ def thg_pair():
             drawing.stack(M2, M4, gap - 0.8, drain_top - 1.0, gap + 0.8, drain_top)
 
     # sources under their own rails, the drain bus widened to reach all three risers
+    # A substrate tie runs along each source's outer side, from the vss bus to past its drain end, so that every
+    # part of its 50 um fingers lies within 20 um of a tie (LU.b); 1 um clear of its active area.
+    tie_width, tie_bottom = 0.78, vss_bus[0] + 0.11
+    tie = drawing.pcell("ptap1", w=f"{tie_width}u", l=f"{grid(source_y + finger + 0.2 - tie_bottom)}u")
     gates = []
     for name, xs in rails.items():
         centre = sum(xs) / len(xs)
@@ -415,13 +420,9 @@ def thg_pair():
         drawing.metal(M1, bottom[0], vss_bus[1], bottom[2], bottom[3])
         drawing.label(M2, "s" + name[1], centre, sum(source) / 2)
 
-        # substrate tie along the source's outer side, from the vss bus to past its drain end, so that every
-        # part of its 50 um fingers lies within 20 um of a tie (LU.b); 1 um clear of its active area
-        outward = -1 if centre < 0 else 1
-        tie_x = span[0] - 0.34 - 1.0 - 0.78 if outward < 0 else span[1] + 0.34 + 1.0
-        tie_bottom = vss_bus[0] + 0.11
-        drawing.place(drawing.pcell("ptap1", w="0.78u", l=f"{grid(source_y + finger + 0.2 - tie_bottom)}u"),
-                      tie_x, tie_bottom)
+        # the active area reaches 0.34 um past the gate bar at each end
+        active = (span[0] - 0.34, span[1] + 0.34)
+        drawing.place(tie, active[0] - 1.0 - tie_width if centre < 0 else active[1] + 1.0, tie_bottom)
 
     # vlim joins the gate bars across the middle
     drawing.metal(M1, gates[0][1] - 0.5, gate[0], gates[1][0] + 0.5, gate[1])
