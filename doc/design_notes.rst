@@ -254,7 +254,9 @@ slow_hot   2.045 mA            2.042 mA
 fast_cold  3.918 mA            3.898 mA
 =========  ==================  ==================
 
-The extraction gives 135 fF of wiring in all. Each collector has 3.8 fF to vss and 2.7 fF to the other, each base 2.2 to 2.3 fF to vss and 2.9 fF to the other, and each emitter node 6.0 fF to vss, 11.4 fF to its source node and 4.9 fF to vlim. The two sides agree within 0.15 fF.
+The extraction in the clean-clone run of commit 28fa112 gives 136 fF of wiring in all. Each collector has 3.8 fF to vss and 2.7 fF to the other, each base 2.2 to 2.3 fF to vss and 2.8 fF to the other, and each emitter node 6.0 fF to vss, 11.4 fF to its source node and 4.9 fF to vlim. The two sides agree within 0.15 fF.
+
+**The pair broke two of the kit's rules that its deck passed.** Each clamp diode's Metal2 collector plate stood 0.21 um above its emitter pad's Metal2, over a run of 1.75 um, and both are wider than 0.39 um, where M2.e asks 0.24 um. The sources' 50 um fingers had ties only at the vss bus below them, so their upper 36 um lay more than LU.b's 20 um from a tie. The kit's KLayout deck, as signoff runs it and also in flat mode, reported neither: its LU.b flags only a transistor that no tie reaches at all, and why its M2.e passed 0.21 um was not traced. A check run outside this repository found both. The plates now start 0.24 um above the pads, and a ptap1 strip runs up each source's outer side (see above). The wiring went from 135.5 to 135.9 fF, and in the chain the fast_cold search moved from code 23 to code 18, on a flat top (clean-clone runs of commits 72c0bce and 28fa112).
 
 **Interleaved drain and source fingers coupled the emitter node to the source node.** In the first version every drain and source stripe had a Metal2 finger over its whole length, which gave 26.9 fF between ep and sp. Each Metal2 finger now covers only its own half of the stripe, with its vias there, and the coupling is 11.6 fF (11.4 fF with the present 50 um fingers).
 

@@ -83,17 +83,17 @@ The whole clean-clone run above took 165.2 CPU minutes of user time and 1.6 of s
 | dac (and its planted fault) | 8 | 3 | 11 |
 | pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 7 | 37 |
 
-The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone runs of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, took 151.7 and 129.1 CPU minutes of user time. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
+The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone run of commit 0daada2, on the same circuits with every figure the same, took 168.5 CPU minutes of user time and 1.7 of system time, and those of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, 151.7 and 129.1. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
 
 ## Drawn core
 
-`layout/core.py` draws the three leaf cells from the kit's fixed npn13G2 cell and its rppd, rsil, cap_cmim and nmos PCells. Each cell has its own configuration of kind analog, with its locked corners, one row on a short bench of its own and a planted strap fault that its LVS must catch. All three end SIGNOFF PASS in the run above.
+`layout/core.py` draws the three leaf cells from the kit's fixed npn13G2 cell and its rppd, rsil, cap_cmim and nmos PCells. Each cell has its own configuration of kind analog, with its locked corners, one row on a short bench of its own and a planted strap fault that its LVS must catch. All three end SIGNOFF PASS in the run above. The extracted figures below come from that run, and the schematic ones in brackets from `signoff sim signoff/CELL.toml BENCH --schematic` at the four corners on commit 66401e9, whose cells' schematics and benches are those of the run.
 
-| cell | area (um^2) | DRC | LVS | wiring, extracted | own row, worst corner |
+| cell | area (um^2) | DRC | LVS | wiring, extracted | own row at its worst corner, extracted (schematic) |
 |---|---|---|---|---|---|
-| `thg_pair` | 5641 | no violation | 16 devices, 9 ports match | 135.9 fF | 3f0 of 1.89 mA at slow_cold, at least 1.72 mA |
-| `quad` | 5415 | no violation | 15 devices, 8 ports match | 80.2 fF | 6f0 of 1.41 mA at slow_cold, at least 1.22 mA |
-| `cascode_out` | 9089 | no violation | 55 devices, 6 ports match | 224.5 fF | gain of 7.13 dB at slow_hot, at least 6.1 dB |
+| `thg_pair` | 5641 | no violation | 16 devices, 9 ports match | 135.9 fF | 3f0 of 1.89 mA (1.90) at slow_cold, at least 1.72 mA |
+| `quad` | 5415 | no violation | 15 devices, 8 ports match | 80.2 fF | 6f0 of 1.41 mA (1.37) at slow_cold, at least 1.22 mA |
+| `cascode_out` | 9089 | no violation | 55 devices, 6 ports match | 224.5 fF | gain of 7.13 dB (7.95) at slow_hot, at least 6.1 dB |
 
 The pair's eight signal and catch units stand in one row (side p ABBA, the clamp diodes at the middle, side n its mirror image, a dummy at each end), with the collector tracks crossing at the middle so that cp and cn see the same wiring. The quad's units are a cross-coupled common centroid (ABBA on `ep`, BAAB on `en`). The output stage's transconductor and cascode rows are each their own mirror image about the differential axis, with each unit on its own eighth of the degeneration strip. The 24 GHz nets are kept short and apart: the quad's outputs run on Metal5, 0.5 um wide and 3.5 um apart, with one riser each at opposite ends (6.6 fF a side against 12.5 fF on Metal3), and the far base track of each output-stage row runs on Metal5, so b7 and b8 see 0.76 fF between them instead of 1.95 fF. The interstage is centred on this extracted load, so the `extraction` bench, which runs the core at code 15 once with the drawn cells' schematics and once extracted, finds the extracted core above its schematic at every corner (the schematic run is the one off tune).
 
