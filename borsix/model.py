@@ -12,6 +12,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +23,7 @@ from borsix import law, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = Path("build/model/borsix.osdi")
+LOGIC = Path("build/rtl/search.vvp")
 F0 = 4e9
 LO_OPEN_PEAK = 0.6325
 CORE_BLOCKS = {"balun", "thg_pair", "quadrature", "quad", "interstage", "cascode_out", "tank", "peak_det", "bias_dac"}
@@ -211,8 +213,9 @@ def dac_deck(header, netlist, bench):
 
 
 def chain_deck(header, netlist, bench, parameters):
-    """The chain bench as it stands, on signoff's models and cells, at the given parameters."""
-    text = inline(bench)
+    """The chain bench as it stands, on signoff's models and cells, at the given parameters. ngspice lowercases
+    the d_cosim path, so the search logic is named from the run folder, where bench() copies it."""
+    text = re.sub(r'sim_args=\["[^"]*"\]', f'sim_args=["./{LOGIC.name}"]', inline(bench))
     title, body = text.split("\n", 1)
     settings = " ".join(f"{name}={value}" for name, value in parameters.items())
     body = drop_subckts(body, subckt_ports(Path(netlist).read_text()))
@@ -363,6 +366,8 @@ def bench(folder, header, netlist, corner, chain=True):
     # the chain's search
     if chain:
         parameters = {"fin": F0, "bal_db": 0, "bal_deg": 0, "lo": 1}
+        (folder / "chain").mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / LOGIC, folder / "chain" / LOGIC.name)
         figures["cpu_chain_s"] = simulate(folder / "chain", chain_deck(header, netlist, ROOT / "benches/chain.sp", parameters))
         run = measure.chain(folder / "chain")
         figures.update(search_figures(sweep, int(run["code"]), run["pout6_dbm"]))

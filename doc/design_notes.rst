@@ -20,6 +20,8 @@ Chain bench
 
 **Straight-line resampling lost 0.1 dB at 7f0.** The measurement code resamples the simulator's uneven steps onto a uniform grid before the DFT. Linear interpolation between points 2 ps apart damps 28 and 32 GHz by about 0.1 dB, which the synthetic test caught at 7f0. Cubic Hermite interpolation with slopes from the neighbouring points brings every order within 0.003 dB.
 
+**The model bench's chain hung in a checkout whose path has capitals.** In a clean clone under a ``mktemp -d`` folder (``/tmp/tmp.`` and mixed-case letters), the model bench's chain at tt sat in ngspice for 33 minutes with 0.7 s of CPU, both its threads waiting on each other in the Icarus co-simulation. ngspice lowercases the ``d_cosim`` path, the model bench wrote the logic's absolute path into its deck, and vvp could not open the lowercased file; the co-simulation then waits instead of failing. The chain bench itself was not touched, because signoff copies the logic into each run folder and names it from there. The model bench now does the same: it copies ``build/rtl/search.vvp`` into its chain folder, and its deck names ``./search.vvp``.
+
 **The search under mismatch took the run over its CPU budget.** With the 8 mismatch samples at slow_hot at 22 and 26 GHz, the clean-clone run of commit c509fd3 took 236 CPU minutes against 180, and its chain runs alone 167 minutes of run time. A profile of the tt chain (``rusage all``) read 82245 time points, 27% of them rejected, and 3.9 Newton iterations a point, 191 of its 244 seconds in device evaluation. Two changes cut it, and the clean-clone run of commit 72c0bce took 151.7 CPU minutes (README, Simulation cost).
 
 - The search's step. xtrtol 5 lets the search step grow to about 3.4 ps at tt instead of 2.4 ps, and the charges that hold the windows now run at 125 GHz, which keeps the windows near 0.85 ps at that tolerance. The whole chain bench ran twice on the same circuits, 16 simulations sharing 8 cores (``signoff sim signoff/borsix.toml chain``, xtrtol 3 then 5). Every run finished and every row held in both. Where the code settled the same, 6f0 moved by 0.015 dB or less. 20 of the 36 LO runs settled on another code, one to three codes apart but for fast_cold's 26 GHz run at code 10 against 20, and 6f0 moved by -0.04 to +0.22 dB there, because the law is flat at its top. The tt runs took about a fifth less time. In a 26 GHz mismatch sample at slow_hot with the comparator's holds saved (circuits of commit c509fd3), the held differences that the latch judged were 0.12, -0.99, -0.41, -0.17 and -0.01 mV in a run at 0.9 ps. At xtrtol 3 they moved from those by up to 0.29 mV, at 5 by up to 0.44 mV, and each decided the same way.

@@ -202,6 +202,7 @@ def test_chain_deck_takes_the_bench_as_it_stands(tmp_path):
     lines = deck.splitlines()
     assert lines[1:3] == [".include header.spice", f".include {netlist}"]
     assert "$ROOT" not in deck and ".include ../" not in deck
+    assert 'sim_args=["./search.vvp"]' in deck
     assert ".subckt borsix " in deck
     assert lines[-2] == ".param fin=4000000000.0 lo=1" and lines[-1] == ".end"
 
