@@ -83,7 +83,7 @@ The whole clean-clone run above took 165.2 CPU minutes of user time and 1.6 of s
 | dac (and its planted fault) | 8 | 3 | 11 |
 | pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 7 | 37 |
 
-The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone run of commit 0daada2, on the same circuits with every figure the same, took 168.5 CPU minutes of user time and 1.7 of system time, and those of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, 151.7 and 129.1. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
+The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone runs of commits 0daada2 and 2ebb44a, on the same circuits with every figure the same, took 168.5 and 172.6 CPU minutes of user time and 1.7 and 1.6 of system time (174.2 in all, 5.8 under the budget), and those of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, 151.7 and 129.1. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
 
 ## Drawn core
 
