@@ -83,7 +83,7 @@ The whole clean-clone run above took 165.2 CPU minutes of user time and 1.6 of s
 | dac (and its planted fault) | 8 | 3 | 11 |
 | pair_cell, quad_cell, cascode_cell (drawn cells' own benches) | 12 | 7 | 37 |
 
-The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone runs of commits 0daada2 and 2ebb44a, on the same circuits with every figure the same, took 168.5 and 172.6 CPU minutes of user time and 1.7 and 1.6 of system time (174.2 in all, 5.8 under the budget), and those of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, 151.7 and 129.1. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
+The logic bench (Icarus), the flow (about 3 CPU minutes on 2 threads), the model's compilation and the cells' DRC, LVS and extraction are not in the table. The chain bench takes three fifths of the simulation time: 32 runs, each a search of 100 ns at the specification's 100 MHz, and the model bench runs two more. Its search steps at xtrtol 5, about 3.4 ps at tt, while its measured windows stay near 0.85 ps (design notes, Chain bench). The longest are fast_cold's runs at 24 and 26 GHz, 532 and 498 seconds; in hand runs with `rusage` Newton took 6.4 iterations a time point there against 3.9 at tt (listed as `chain_cpu_fast_cold`). The 22 and 24 GHz runs under mismatch are `make band_mismatch`, outside sign-off. The CPU time moves between runs on this machine: the clean-clone runs of commits 0daada2, 2ebb44a and 5742b05, on the same circuits with every figure the same, took 168.5, 172.6 and 181.8 CPU minutes of user time and 1.7, 1.6 and 1.8 of system time, and those of commits 72c0bce and 17fb95b, on the same circuits but for the pair's clamp plates and substrate ties, 151.7 and 129.1. The run of 5742b05, 183.5 CPU minutes in all on 8 cores, is over the budget of 180, and it is listed as `ci_cpu_budget`; its chain bench took 6651 s against 6014 s in the run above. On a 2-core machine this run would take about 83 minutes, its CPU time halved.
 
 ## Drawn core
 
@@ -116,7 +116,7 @@ A release waits for every item in `signoff/pending`. In order of weight:
 - The quarter-period error at fast_cold and the crossings (3.3 to 3.8 degrees against 3), and the second maximum at -6 dBm.
 - The output stage's band loss, and the interstage's loaded Q near 9 against the plan's 5.
 - The model sweeps and the logic bench's model cases on the present circuits.
-- A chain run's time at fast_cold (up to 8.9 minutes against the plan's 4 CPU minutes), and the 2 ps step of the core and model benches.
+- A chain run's time at fast_cold (up to 8.9 minutes against the plan's 4 CPU minutes), the whole run's CPU time (183.5 CPU minutes against 180 in the run of 5742b05), and the 2 ps step of the core and model benches.
 - The layout of the bias DAC, the detector, the comparator and the logic, the 2x2 channel floorplan and an electromagnetic model of the balun.
 
 ## Commands
